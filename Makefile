@@ -1,0 +1,34 @@
+# turtau: generated cells, one bench at one corner, tests and the whole sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/turtau.toml
+CORNER ?= tt
+BENCHES := ac tempco noise supply startup loop function cmrr
+
+.PHONY: setup cells test signoff check gmid clean $(BENCHES)
+
+setup:
+	bash .ci/install
+
+cells:
+	$(PYTHON) cells/gen_caps.py
+	$(PYTHON) cells/gen_pr.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+
+check: test signoff
+
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+gmid:
+	$(PYTHON) tools/gmid.py --out doc/gmid
+
+clean:
+	rm -rf build

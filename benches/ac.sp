@@ -1,0 +1,46 @@
+turtau ac: band-pass response at the four settings
+* gmin 1e-18 S, six decades under the 1.25 pS of one segment
+.option gmin=1e-18
+
+vdd vdd 0 dc {vdd}
+vsigp sp 0 dc 0.9 ac 0.5
+vsign sn 0 dc 0.9 ac 0.5 180
+.include benches/fixture.inc
+xdut vdd 0 ep en vcm out ib sel1 sel0 turtau
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let supply = v(vdd)
+set supply_v = "$&supply"
+
+* full 00, half 01, third 10, quarter 11
+ac dec 20 0.01 100k
+let gain = mag(v(out))
+wrdata ac_full.txt gain
+
+alter vsel0 dc = $supply_v
+ac dec 20 0.01 100k
+let gain = mag(v(out))
+wrdata ac_half.txt gain
+
+alter vsel0 dc = 0
+alter vsel1 dc = $supply_v
+ac dec 20 0.01 100k
+let gain = mag(v(out))
+wrdata ac_third.txt gain
+
+alter vsel0 dc = $supply_v
+op
+let level_p = v(xdut.xamp.ota_p)
+let level_n = v(xdut.xamp.ota_n)
+echo "vinp_dc_quarter_v = $&level_p"
+echo "vinn_dc_quarter_v = $&level_n"
+ac dec 20 0.01 100k
+let gain = mag(v(out))
+wrdata ac_quarter.txt gain
+.endc
+.include benches/bias_probe.inc
+.end

@@ -1,0 +1,19 @@
+* bias figures from the run's first operating point
+.control
+setplot op1
+let isrc_pa = 1e12 * @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
+let vref_v = v(xdut.vref)
+let vinp_dc_v = v(xdut.xamp.ota_p)
+let vinn_dc_v = v(xdut.xamp.ota_n)
+let nd1_vds_min_v = 10
+foreach node xdut.xamp.xchain_p.g1 xdut.xamp.xchain_p.g2 xdut.xamp.xchain_p.g3 xdut.xamp.xchain_n.g1 xdut.xamp.xchain_n.g2 xdut.xamp.xchain_n.g3
+  if v($node) < nd1_vds_min_v
+    let nd1_vds_min_v = v($node)
+  end
+end
+echo "isrc_pa = $&isrc_pa"
+echo "vref_v = $&vref_v"
+echo "vinp_dc_v = $&vinp_dc_v"
+echo "vinn_dc_v = $&vinn_dc_v"
+echo "nd1_vds_min_v = $&nd1_vds_min_v"
+.endc

@@ -1,0 +1,39 @@
+turtau tempco: full-setting response from 0 to 70 C
+* gmin 1e-18 S, six decades under the 1.25 pS of one segment
+.option gmin=1e-18
+
+vdd vdd 0 dc {vdd}
+vsigp sp 0 dc 0.9 ac 0.5
+vsign sn 0 dc 0.9 ac 0.5 180
+.include benches/fixture.inc
+xdut vdd 0 ep en vcm out ib sel1 sel0 turtau
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+
+* the sweep overrides the corner's own temperature
+option temp=0
+ac dec 20 0.01 1k
+let gain = mag(v(out))
+wrdata ac_t0.txt gain
+
+option temp=27
+ac dec 20 0.01 1k
+let gain = mag(v(out))
+wrdata ac_t27.txt gain
+
+option temp=50
+ac dec 20 0.01 1k
+let gain = mag(v(out))
+wrdata ac_t50.txt gain
+
+option temp=70
+ac dec 20 0.01 1k
+let gain = mag(v(out))
+wrdata ac_t70.txt gain
+.endc
+.include benches/bias_probe.inc
+.end

@@ -1,0 +1,27 @@
+* turtau band-pass amplifier: OTA, C1/C2 and both pseudo-resistor chains
+* out is the OTA output and fb the feedback side of C2 and its chain; the IP joins them, the loop bench cuts there.
+.subckt amp_core vdd vss inp inn vcm out fb ib vref
+Xota vdd vss ota_p ota_n out ib ota
+
+* top plates face the OTA inputs, so the bottom plates' substrate load sits on the driven side
+Xc1p ota_p inp cap_c1
+Xc1n ota_n inn cap_c1
+* C2: one unit of the C1 array, for a ratio that tracks
+Xc2p ota_p vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xc2n ota_n fb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* a = driven end, b = OTA input
+Xchain_p vcm ota_p vref vdd vss pr_side
+Xchain_n fb ota_n vref vdd vss pr_side
+
+* wire and plate loads, estimated
+* C1 bottom plate, 10000 um^2 of metal3 at 12.4 aF/um^2
+Cw_inp inp vss 124f
+Cw_inn inn vss 124f
+Cw_ota_p ota_p vss 15f
+Cw_ota_n ota_n vss 15f
+* coupling across C2 from the feedback route, kept under 5 fF
+Cw_fb ota_n fb 2f
+Cw_vcm vcm vss 10f
+Cw_out out vss 30f
+.ends amp_core

@@ -1,0 +1,387 @@
+#!/usr/bin/env python3
+"""Figures of the turtau benches, measured from the vectors that each deck writes with wrdata."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Input files
+
+def read_table(path, columns, min_rows=2):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = lines[0].split()
+    for name in columns:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name!r} (has {' '.join(header)})")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} rows, at least {min_rows} needed")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    return {name: data[:, header.index(name)] for name in columns}
+
+
+def read_values(path, names):
+    """Scalars from 'name = value' lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        if "=" not in line:
+            raise MeasureError(f"{path}:{number}: not 'name = value': {line.strip()!r}")
+        name, text = (part.strip() for part in line.split("=", 1))
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {text!r}") from None
+    for name in names:
+        if name not in values:
+            raise MeasureError(f"{path}: no value {name!r}")
+        if not math.isfinite(values[name]):
+            raise MeasureError(f"{path}: {name} is not finite")
+    return values
+
+
+# Frequency response
+
+def _log_interp(x, x0, x1, y0, y1):
+    """y at x on the straight line between two points of a log-log plot."""
+    share = math.log(x / x0) / math.log(x1 / x0) if x1 != x0 else 0.0
+    return math.exp(math.log(y0) + share * (math.log(y1) - math.log(y0)))
+
+
+def _crossing(f0, f1, m0, m1, level):
+    """Frequency where the magnitude crosses level between two points, in log-log."""
+    share = (math.log(level) - math.log(m0)) / (math.log(m1) - math.log(m0))
+    return math.exp(math.log(f0) + share * (math.log(f1) - math.log(f0)))
+
+
+def _check_response(freq, mag):
+    freq = np.asarray(freq, dtype=float)
+    mag = np.asarray(mag, dtype=float)
+    if freq.shape != mag.shape or freq.size < 3:
+        raise MeasureError("response needs matching frequency and magnitude vectors of 3 or more points")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must be positive and rising")
+    if np.any(mag <= 0):
+        raise MeasureError("magnitude must be positive")
+    return freq, mag
+
+
+def magnitude_at(freq, mag, f_at):
+    freq, mag = _check_response(freq, mag)
+    if not freq[0] <= f_at <= freq[-1]:
+        raise MeasureError(f"{f_at} Hz is outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    k = int(np.searchsorted(freq, f_at))
+    if freq[k] == f_at:
+        return float(mag[k])
+    return _log_interp(f_at, freq[k - 1], freq[k], mag[k - 1], mag[k])
+
+
+def gain_db(freq, mag, f_at=100.0):
+    return 20 * math.log10(magnitude_at(freq, mag, f_at))
+
+
+def lower_corner(freq, mag, f_ref=100.0):
+    """Highest frequency below f_ref where the gain is 3 dB under its value at f_ref."""
+    freq, mag = _check_response(freq, mag)
+    level = magnitude_at(freq, mag, f_ref) / math.sqrt(2)
+    k = int(np.searchsorted(freq, f_ref)) - 1
+    while k >= 0:
+        if mag[k] < level:
+            return _crossing(freq[k], freq[k + 1], mag[k], mag[k + 1], level)
+        k -= 1
+    raise MeasureError(f"no lower -3 dB crossing between {freq[0]:g} Hz and {f_ref:g} Hz")
+
+
+def upper_corner(freq, mag, f_ref=100.0):
+    """Lowest frequency above f_ref where the gain is 3 dB under its value at f_ref."""
+    freq, mag = _check_response(freq, mag)
+    level = magnitude_at(freq, mag, f_ref) / math.sqrt(2)
+    k = int(np.searchsorted(freq, f_ref, side="right"))
+    while k < freq.size:
+        if mag[k] < level:
+            return _crossing(freq[k - 1], freq[k], mag[k - 1], mag[k], level)
+        k += 1
+    raise MeasureError(f"no upper -3 dB crossing between {f_ref:g} Hz and {freq[-1]:g} Hz")
+
+
+def peak_db(freq, mag, f_ref=100.0):
+    """Highest gain below f_ref over the gain at f_ref, in dB (0 without peaking)."""
+    freq, mag = _check_response(freq, mag)
+    reference = magnitude_at(freq, mag, f_ref)
+    below = mag[freq <= f_ref]
+    return max(0.0, 20 * math.log10(float(below.max()) / reference))
+
+
+def spread(values):
+    """Largest over smallest of a set of positive figures."""
+    values = [float(value) for value in values]
+    if len(values) < 2:
+        raise MeasureError("a spread needs two or more figures")
+    if any(not math.isfinite(value) or value <= 0 for value in values):
+        raise MeasureError(f"a spread needs positive figures, got {values}")
+    return max(values) / min(values)
+
+
+# Noise
+
+def integrated_rms(freq, density, f_low=1.0, f_high=1000.0):
+    """RMS of a spectral density (unit per root hertz) from f_low to f_high, trapezoids in power."""
+    freq, density = _check_response(freq, density)
+    if freq[0] > f_low * (1 + 1e-9) or freq[-1] < f_high * (1 - 1e-9):
+        raise MeasureError(f"the noise sweep {freq[0]:g} to {freq[-1]:g} Hz does not span {f_low:g} to {f_high:g} Hz")
+    inside = (freq > f_low) & (freq < f_high)
+    grid = np.concatenate(([f_low], freq[inside], [f_high]))
+    power = np.array([magnitude_at(freq, density, f) ** 2 for f in grid])
+    return math.sqrt(float(np.sum(np.diff(grid) * (power[1:] + power[:-1]) / 2)))
+
+
+# Start-up
+
+def first_rise(time, value, level):
+    """Start of the run's last stretch at or above level, by linear interpolation.
+
+    A spike that rises through level and falls back, such as displacement current during the supply
+    ramp, is not a rise: the waveform must stay at or above level from that time to the end.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("a waveform needs matching, rising time and value vectors")
+    if value[-1] < level:
+        raise MeasureError(f"the waveform ends at {value[-1]:g}, under {level:g}")
+    under = np.nonzero(value < level)[0]
+    if under.size == 0:
+        raise MeasureError(f"the waveform starts at {value[0]:g}, already at or above {level:g}")
+    k = int(under[-1]) + 1
+    share = (level - value[k - 1]) / (value[k] - value[k - 1])
+    return float(time[k - 1] + share * (time[k] - time[k - 1]))
+
+
+def startup_time(time, current, current_op, least=5e-12, tolerance=0.1, drift=0.03, tail=0.1):
+    """Time to half the operating-point current, once the run has shown that it settles there.
+
+    The operating point of the same corner sets the nominal current, so a source that settles at a
+    wrong current fails here rather than passing with a fast crossing of half its own final value.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if current_op < least:
+        raise MeasureError(f"operating-point current {current_op:g} A is under {least:g} A")
+    final = current[time >= time[-1] - tail * (time[-1] - time[0])]
+    if final.size < 2:
+        raise MeasureError("too few points in the last part of the run to judge settling")
+    settled = float(final.mean())
+    if abs(settled - current_op) > tolerance * current_op:
+        raise MeasureError(f"the run ends at {settled:g} A, not within {tolerance:.0%} of the operating point {current_op:g} A")
+    if float(final.max() - final.min()) > drift * current_op:
+        raise MeasureError(f"the current still moves by {final.max() - final.min():g} A at the end of the run")
+    return first_rise(time, current, current_op / 2)
+
+
+def window_mean(time, value, start):
+    """Time average of value from start to the end of the run."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = time >= start
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points after {start:g} s")
+    t, v = time[inside], value[inside]
+    return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (t[-1] - t[0]))
+
+
+# Transient tone
+
+def tone_amplitude(time, value, frequency, cycles):
+    """Amplitude of the tone at frequency over the last whole cycles, by a least-squares fit with offset."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    start = time[-1] - cycles / frequency
+    if start < time[0]:
+        raise MeasureError(f"the run is shorter than {cycles} cycles of {frequency:g} Hz")
+    grid = np.linspace(start, time[-1], 64 * cycles + 1)
+    sample = np.interp(grid, time, value)
+    phase = 2 * math.pi * frequency * grid
+    basis = np.column_stack((np.sin(phase), np.cos(phase), np.ones_like(grid)))
+    (a, b, _), *_ = np.linalg.lstsq(basis, sample, rcond=None)
+    return math.hypot(a, b)
+
+
+# Loop gain
+
+def tian_loop_gain(v_voltage, i_voltage, v_current, i_current):
+    """Loop gain from the two injections of Tian's probe, positive real for negative feedback.
+
+    The probe is `Vprobe drive load dc 0 ac 1` in series with the loop, from the driving side to the loaded side,
+    and `Iprobe 0 load dc 0 ac 0` into the loaded side. v_* is the voltage at the loaded node and i_* is ngspice's
+    i(Vprobe), from the voltage run (Vprobe ac 1, Iprobe ac 0) and the current run (Vprobe ac 0, Iprobe ac 1).
+    """
+    v_voltage, i_voltage = np.asarray(v_voltage), np.asarray(i_voltage)
+    v_current, i_current = np.asarray(v_current), np.asarray(i_current)
+    denominator = 2 * (i_voltage * v_current - v_voltage * i_current) - v_voltage - i_current
+    return -1 / (1 - 1 / denominator)
+
+
+def phase_margin(freq, loop_gain):
+    """Phase margin in degrees at the first unity crossing of a complex loop gain, and that frequency."""
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if freq.size < 2 or freq.shape != loop_gain.shape:
+        raise MeasureError("loop gain needs matching frequency and gain vectors")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:g} is not above 1 at {freq[0]:g} Hz")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls to 1 in the sweep")
+    k = int(below[0])
+    f_unity = _crossing(freq[k - 1], freq[k], magnitude[k - 1], magnitude[k], 1.0)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    # Negative feedback in this sign convention: the loop gain starts near 0 deg, not near 180 deg.
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"loop gain starts at {phase[0]:.1f} deg, not near 0 deg")
+    share = math.log(f_unity / freq[k - 1]) / math.log(freq[k] / freq[k - 1])
+    margin = 180 + phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return margin, f_unity
+
+
+# Bench post scripts
+
+SETTINGS = ("full", "half", "third", "quarter")
+
+
+def post_ac(folder):
+    curves = {name: read_table(folder / f"ac_{name}.txt", ("frequency", "gain")) for name in SETTINGS}
+    corners = {name: lower_corner(curve["frequency"], curve["gain"]) for name, curve in curves.items()}
+    full = curves["full"]
+    figures = {f"fc_{name}_hz": corners[name] for name in SETTINGS}
+    figures["fc_ratio"] = corners["full"] / corners["quarter"]
+    figures["fc_ratio_half"] = corners["full"] / corners["half"]
+    figures["fc_ratio_third"] = corners["full"] / corners["third"]
+    figures["gain_db"] = gain_db(full["frequency"], full["gain"])
+    figures["fh_hz"] = upper_corner(full["frequency"], full["gain"])
+    figures["peak_db"] = peak_db(full["frequency"], full["gain"])
+    return figures
+
+
+def post_tempco(folder):
+    files = sorted(folder.glob("ac_t*.txt"))
+    if len(files) < 2:
+        raise MeasureError(f"{folder}: fewer than two ac_t*.txt files")
+    figures = {}
+    for path in files:
+        curve = read_table(path, ("frequency", "gain"))
+        figures[f"fc_{path.stem[3:]}_hz"] = lower_corner(curve["frequency"], curve["gain"])
+    figures["fc_temp_ratio"] = spread(figures.values())
+    return figures
+
+
+def post_noise(folder):
+    curve = read_table(folder / "noise.txt", ("frequency", "inoise_spectrum"))
+    return {"vn_in_uvrms": 1e6 * integrated_rms(curve["frequency"], curve["inoise_spectrum"])}
+
+
+def post_startup(folder):
+    operating = read_values(folder / "op.txt", ("isrc_op",))
+    run = read_table(folder / "startup.txt", ("time", "isrc"))
+    t_on = startup_time(run["time"], run["isrc"], operating["isrc_op"])
+    return {"t_on_ms": 1e3 * t_on, "isrc_final_pa": 1e12 * float(run["isrc"][-1])}
+
+
+def post_supply(folder):
+    operating = read_values(folder / "op.txt", ("isrc_op",))
+    run = read_table(folder / "supply.txt", ("time", "idd", "isrc"))
+    t_on = startup_time(run["time"], run["isrc"], operating["isrc_op"])
+    start = max(2 * t_on, run["time"][-1] / 2)
+    return {"idd_ua": 1e6 * window_mean(run["time"], run["idd"], start), "t_on_ms": 1e3 * t_on}
+
+
+def post_function(folder):
+    values = read_values(folder / "tone.txt", ("frequency", "cycles"))
+    run = read_table(folder / "function.txt", ("time", "vin", "vout"))
+    cycles = int(values["cycles"])
+    vin = tone_amplitude(run["time"], run["vin"], values["frequency"], cycles)
+    vout = tone_amplitude(run["time"], run["vout"], values["frequency"], cycles)
+    if vin <= 0:
+        raise MeasureError("no input tone")
+    return {"gain_db": 20 * math.log10(vout / vin), "vout_mv": 1e3 * vout}
+
+
+def loop_gain_files(voltage_path, current_path):
+    """Frequencies and Tian loop gain from the probe runs' files (columns v_re v_im i_re i_im)."""
+    names = ("frequency", "v_re", "v_im", "i_re", "i_im")
+    voltage = read_table(voltage_path, names)
+    current = read_table(current_path, names)
+    if voltage["frequency"].shape != current["frequency"].shape or not np.allclose(voltage["frequency"], current["frequency"]):
+        raise MeasureError("the two loop runs have different frequencies")
+    gain = tian_loop_gain(voltage["v_re"] + 1j * voltage["v_im"], voltage["i_re"] + 1j * voltage["i_im"],
+                          current["v_re"] + 1j * current["v_im"], current["i_re"] + 1j * current["i_im"])
+    return voltage["frequency"], gain
+
+
+def post_loop(folder):
+    gain = loop_gain_files(folder / "loop_v.txt", folder / "loop_i.txt")
+    margin, f_unity = phase_margin(*gain)
+    return {"pm_deg": margin, "ugf_hz": f_unity}
+
+
+def post_cmrr(folder):
+    curve = read_table(folder / "cmrr.txt", ("frequency", "gdm", "gcm"))
+    dm = magnitude_at(curve["frequency"], curve["gdm"], 50.0)
+    cm = magnitude_at(curve["frequency"], curve["gcm"], 50.0)
+    return {"cmrr_50hz_db": 20 * math.log10(dm / cm)}
+
+
+POSTS = {"ac": post_ac, "tempco": post_tempco, "noise": post_noise, "startup": post_startup,
+         "supply": post_supply, "function": post_function, "loop": post_loop, "cmrr": post_cmrr}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(POSTS))
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure: no run folder (give --dir or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        figures = POSTS[args.bench](Path(folder))
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
