@@ -13,6 +13,7 @@ setup:
 cells:
 	$(PYTHON) cells/gen_caps.py
 	$(PYTHON) cells/gen_pr.py
+	$(PYTHON) cells/gen_sbcs.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -12,6 +12,8 @@ xdut vdd 0 ep en vcm out ib sel1 sel0 turtau
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* keep the source current of this operating point: a device query later reads the 70 C state
+save all @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
 op
 
 * the sweep overrides the corner's own temperature

@@ -114,7 +114,7 @@ simulation to 92 series units each for P5 and P6, which gives I_B = 20.1 pA at t
 
 Over temperature at tt the current does not follow I_SH: 25.1, 20.1 and 19.4 pA at 0, 27 and
 70 C. The model's P7-P8 voltage shrinks in units of phi_t as it heats, and P5-P6 follows. The
-corner over temperature still stays within the locked factor of 3 (``tempco`` gives 1.45 at tt),
+corner over temperature still stays within the locked factor of 3 (``tempco`` gives 1.48 at tt),
 but this is the largest term in it.
 
 The source has a zero-current state. Its start-up senses the loop with PSENSE, a one-unit copy
@@ -175,7 +175,9 @@ the gate drive of the upstream group rises with the drop in either direction. P_
 parallel units with shared drains. With S_ref / S_group = p k, eq. (1) of Tunable CMOS
 Pseudo-Resistors gives
 
-    R_chain = N (2 phi_t / Ibias) p k = 3 x 2.59 GOhm x 56 = 434 GOhm at 20 pA and 27 C.
+    R_chain = N (2 phi_t / Ibias) p k = 3 x 2.59 GOhm x 56 = 434 GOhm at 20 pA and 27 C,
+
+which with C2 = 0.2 pF and the real OTA gain gives fc = 1.60 Hz at tt in the ``ac`` bench.
 
 N = 3 segments. Each extra segment adds a well and its perimeter leakage. At ff_hot in the quarter
 setting, with nine-unit groups, N = 3 gave V_leak = 173 mV, N = 5 gave 416 mV and N = 9 gave
@@ -326,5 +328,8 @@ vectors that each deck writes.
 
 The start-up time is the start of the last stretch in which the SBCS output current stays at or
 above half of its operating-point value at the same corner, so a displacement spike during the
-supply ramp is not counted. The run fails when the operating-point current is under 5 pA, when
-the last tenth of the run is more than 10% away from it, or when it still moves by more than 3%.
+supply ramp is not counted. The run counts as settled only when its last tenth lies within 10% of
+the operating-point current and moves by under 3%. A run that has not settled reports the run's
+length (1 s, a lower bound) as its start-up time, with ``settled = 0``, so the row fails with a
+figure. A measurement fails outright when the operating-point current is under 5 pA or a vector is
+missing.

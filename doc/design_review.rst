@@ -111,9 +111,10 @@ Second review of the plan
      - Timing the start-up to half of whatever the run settles to passes a source stuck at 6 pA
        (powered-up fc 0.39 Hz) or one held at 100 pA by its injector.
      - misses the row's intent
-     - the start-up time is the first crossing of half the operating-point current at the same
-       corner, and the run fails unless its last tenth stays within 10% of that current and moves
-       by under 3%. The operating-point current must be at least 5 pA.
+     - the start-up time is timed to half the operating-point current at the same corner. Unless
+       the run's last tenth stays within 10% of that current and moves by under 3%, the start-up
+       time is the run's length (1 s), so the row fails. The operating-point current must be at
+       least 5 pA.
      - ``startup`` at every corner; tests of ``tools/measure.py`` on stuck, overshooting and
        creeping ramps
    * - S3

@@ -22,6 +22,13 @@ Hot quarter setting starved by the groups' inner junctions
    quarter ratio of 1.88 at ff_hot. Single strips with uncontacted 0.21 um inner diffusions and
    L = 1.5 um bring it to 2.04.
 
+Tuning span missed at fs_hot with nine-unit groups
+   With the whole IP (real source and mirror) the full over quarter corner ratio was 1.994 at
+   fs_hot, under the specification's 2.0, and 2.05 at ff_hot. The well leakage and the inner
+   junctions lower the quarter setting's resistance when hot. Groups of seven units shrink every
+   well and drop two inner junctions a group, and lower R by 22%, so the leakage drop falls too.
+   The ratio is now 2.28 at fs_hot and 2.35 at ff_hot, and fc at tt rose from 1.24 to 1.60 Hz.
+
 nfet_01v8 at 0.42/20 um fails at ss
    The ss model bin reports a negative Pclm for W = 0.42 um at L = 20 um and the run aborts. The
    followers and the source's NMOS units use 0.5/20 um.
@@ -52,6 +59,12 @@ Operating point on the stopped state at fs_hot
    A start-up made of a capacitor alone let the fs_hot operating point land on a stopped source at
    0.8 pA, held up by P7's junction leakage. The injector is now driven by a sense node that a
    PMOS copy of the source pulls up, so it also acts at DC.
+
+Start-up fault not caught by a failed measurement
+   With the injector tied off, the first start-up measurement stopped with an error when the
+   source never reached its operating-point current, which the sign-off counts as no value rather
+   than a failing row. An unsettled run now reports the run's length as its start-up time, so the
+   row fails with a figure.
 
 Source restarted by leakage at 70 C
    With the injector tied off, the NMOS bank's off current restarted the source in about 0.25 s

@@ -109,33 +109,32 @@ def ramp(t_start, t_rise, final, stop=1.0, points=2001):
 
 def test_startup_time_of_known_ramp():
     time, current = ramp(0.02, 0.04, 20e-12)
-    assert measure.startup_time(time, current, 20e-12) == pytest.approx(0.04, rel=0.01)
+    t_on, settled = measure.startup_time(time, current, 20e-12)
+    assert settled
+    assert t_on == pytest.approx(0.04, rel=0.01)
 
 
 def test_startup_ignores_a_spike_during_the_ramp():
     time, current = ramp(0.05, 0.02, 20e-12)
     current[(time > 0.001) & (time < 0.003)] = 80e-12
-    assert measure.startup_time(time, current, 20e-12) == pytest.approx(0.06, rel=0.01)
+    assert measure.startup_time(time, current, 20e-12) == (pytest.approx(0.06, rel=0.01), True)
 
 
 def test_startup_judged_against_operating_point_not_final_value():
     # stuck at 6 pA while the operating point says 20 pA
     time, current = ramp(0.02, 0.04, 6e-12)
-    with pytest.raises(MeasureError, match="not within"):
-        measure.startup_time(time, current, 20e-12)
+    assert measure.startup_time(time, current, 20e-12) == (1.0, False)
 
 
 def test_startup_overshoot_is_refused():
     time, current = ramp(0.02, 0.04, 100e-12)
-    with pytest.raises(MeasureError, match="not within"):
-        measure.startup_time(time, current, 20e-12)
+    assert measure.startup_time(time, current, 20e-12) == (1.0, False)
 
 
 def test_startup_still_creeping_fails():
     time = np.linspace(0, 1, 2001)
     current = 20e-12 * time
-    with pytest.raises(MeasureError):
-        measure.startup_time(time, current, 20e-12)
+    assert measure.startup_time(time, current, 20e-12) == (1.0, False)
 
 
 def test_startup_with_dead_operating_point_fails():
@@ -148,6 +147,15 @@ def test_rise_that_never_happens_fails():
     time = np.linspace(0, 1, 101)
     with pytest.raises(MeasureError, match="ends at"):
         measure.first_rise(time, 0.1 * time, 0.5)
+
+
+def test_post_startup_reports_a_source_that_never_starts(tmp_path):
+    time = np.linspace(0, 1, 1001)
+    write_table(tmp_path / "startup.txt", {"time": time, "isrc": np.full_like(time, 1e-14)})
+    (tmp_path / "op.txt").write_text("isrc_op = 2e-11\n")
+    figures = measure.post_startup(tmp_path)
+    assert figures["t_on_ms"] == pytest.approx(1000.0)
+    assert figures["settled"] == 0
 
 
 def test_window_mean_of_a_step():

@@ -187,10 +187,12 @@ def first_rise(time, value, level):
 
 
 def startup_time(time, current, current_op, least=5e-12, tolerance=0.1, drift=0.03, tail=0.1):
-    """Time to half the operating-point current, once the run has shown that it settles there.
+    """Time to half the operating-point current, and whether the run settled there.
 
     The operating point of the same corner sets the nominal current, so a source that settles at a
-    wrong current fails here rather than passing with a fast crossing of half its own final value.
+    wrong current fails rather than passing with a fast crossing of half its own final value. A run
+    whose last tenth is more than tolerance away from that current, or still moves by more than
+    drift, has not started: its start-up time is then the run's length, a lower bound.
     """
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
@@ -199,12 +201,11 @@ def startup_time(time, current, current_op, least=5e-12, tolerance=0.1, drift=0.
     final = current[time >= time[-1] - tail * (time[-1] - time[0])]
     if final.size < 2:
         raise MeasureError("too few points in the last part of the run to judge settling")
-    settled = float(final.mean())
-    if abs(settled - current_op) > tolerance * current_op:
-        raise MeasureError(f"the run ends at {settled:g} A, not within {tolerance:.0%} of the operating point {current_op:g} A")
-    if float(final.max() - final.min()) > drift * current_op:
-        raise MeasureError(f"the current still moves by {final.max() - final.min():g} A at the end of the run")
-    return first_rise(time, current, current_op / 2)
+    settled = (abs(float(final.mean()) - current_op) <= tolerance * current_op
+               and float(final.max() - final.min()) <= drift * current_op)
+    if not settled:
+        return float(time[-1]), False
+    return first_rise(time, current, current_op / 2), True
 
 
 def window_mean(time, value, start):
@@ -312,14 +313,16 @@ def post_noise(folder):
 def post_startup(folder):
     operating = read_values(folder / "op.txt", ("isrc_op",))
     run = read_table(folder / "startup.txt", ("time", "isrc"))
-    t_on = startup_time(run["time"], run["isrc"], operating["isrc_op"])
-    return {"t_on_ms": 1e3 * t_on, "isrc_final_pa": 1e12 * float(run["isrc"][-1])}
+    t_on, settled = startup_time(run["time"], run["isrc"], operating["isrc_op"])
+    return {"t_on_ms": 1e3 * t_on, "settled": int(settled), "isrc_final_pa": 1e12 * float(run["isrc"][-1])}
 
 
 def post_supply(folder):
     operating = read_values(folder / "op.txt", ("isrc_op",))
     run = read_table(folder / "supply.txt", ("time", "idd", "isrc"))
-    t_on = startup_time(run["time"], run["isrc"], operating["isrc_op"])
+    t_on, settled = startup_time(run["time"], run["isrc"], operating["isrc_op"])
+    if not settled:
+        raise MeasureError("the source has not settled at its operating-point current, so there is no running supply current")
     start = max(2 * t_on, run["time"][-1] / 2)
     return {"idd_ua": 1e6 * window_mean(run["time"], run["idd"], start), "t_on_ms": 1e3 * t_on}
 
