@@ -34,8 +34,8 @@ wrdata ac_third.txt gain
 
 alter vsel0 dc = $supply_v
 op
-let level_p = v(xdut.xamp.ota_p)
-let level_n = v(xdut.xamp.ota_n)
+let level_p = v(xdut.ota_p)
+let level_n = v(xdut.ota_n)
 echo "vinp_dc_quarter_v = $&level_p"
 echo "vinn_dc_quarter_v = $&level_n"
 ac dec 20 0.01 100k

@@ -3,10 +3,10 @@
 setplot op1
 let isrc_pa = 1e12 * @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
 let vref_v = v(xdut.vref)
-let vinp_dc_v = v(xdut.xamp.ota_p)
-let vinn_dc_v = v(xdut.xamp.ota_n)
+let vinp_dc_v = v(xdut.ota_p)
+let vinn_dc_v = v(xdut.ota_n)
 let nd1_vds_min_v = 10
-foreach node xdut.xamp.xchain_p.g1 xdut.xamp.xchain_p.g2 xdut.xamp.xchain_p.g3 xdut.xamp.xchain_n.g1 xdut.xamp.xchain_n.g2 xdut.xamp.xchain_n.g3
+foreach node xdut.xpr.pg1 xdut.xpr.pg2 xdut.xpr.pg3 xdut.xpr.ng1 xdut.xpr.ng2 xdut.xpr.ng3
   if v($node) < nd1_vds_min_v
     let nd1_vds_min_v = v($node)
   end

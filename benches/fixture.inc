@@ -1,9 +1,8 @@
 * turtau in its bench: electrodes, vcm reference, setting pins, OTA bias sink and load
 * The deck gives vdd, the electrode sources sp and sn, and the device xdut.
 .include cells/tune_decode.spice
-.include cells/pr_chain.spice
 .include cells/pr_wells.spice
-.include cells/pr_side.spice
+.include cells/pr_block.spice
 .include cells/bias_core.spice
 .include cells/amp_core.spice
 .include cells/turtau.spice

@@ -10,7 +10,8 @@ vsign sn 0 dc 0.9
 * turtau with the OTA output cut from out; ota_out drives, out is the loaded side
 .subckt turtau_cut vdd vss inp inn vcm out ib sel1 sel0
 Xbias vdd vss sel1 sel0 vref bias_core
-Xamp vdd vss inp inn vcm ota_out out ib vref amp_core
+Xpr vdd vss vref vcm ota_p out ota_n pr_block
+Xamp vdd vss inp inn vcm ota_out out ib ota_p ota_n amp_core
 vprobe ota_out out dc 0 ac 1
 iprobe vss out dc 0 ac 0
 .ends turtau_cut

@@ -1,6 +1,6 @@
-* turtau band-pass amplifier: OTA, C1/C2 and both pseudo-resistor chains
-* out is the OTA output and fb the feedback side of C2 and its chain; the IP joins them, the loop bench cuts there.
-.subckt amp_core vdd vss inp inn vcm out fb ib vref
+* turtau band-pass amplifier: OTA with C1 and C2; the chains of the core close the DC loop at ota_p and ota_n
+* out is the OTA output and fb the feedback side of C2; the IP joins them, the loop bench cuts there.
+.subckt amp_core vdd vss inp inn vcm out fb ib ota_p ota_n
 Xota vdd vss ota_p ota_n out ib ota
 
 * top plates face the OTA inputs, so the bottom plates' substrate load sits on the driven side
@@ -9,10 +9,6 @@ Xc1n ota_n inn cap_c1
 * C2: one unit of the C1 array, for a ratio that tracks
 Xc2p ota_p vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 Xc2n ota_n fb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-
-* a = driven end, b = OTA input
-Xchain_p vcm ota_p vref vdd vss pr_side
-Xchain_n fb ota_n vref vdd vss pr_side
 
 * wire and plate loads, estimated
 * C1 bottom plate, 10000 um^2 of metal3 at 12.4 aF/um^2
