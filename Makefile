@@ -5,7 +5,7 @@ CONFIG := signoff/turtau.toml
 CORNER ?= tt
 BENCHES := ac tempco noise supply startup loop function cmrr
 
-.PHONY: setup cells test signoff check gmid clean $(BENCHES)
+.PHONY: setup cells test signoff check gmid clean layout layout-plot $(BENCHES)
 
 setup:
 	bash .ci/install
@@ -27,6 +27,12 @@ check: test signoff
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+layout:
+	$(PYTHON) layout/pr_core.py
+
+layout-plot:
+	$(PYTHON) layout/plot_pr_core.py
 
 gmid:
 	$(PYTHON) tools/gmid.py --out doc/gmid

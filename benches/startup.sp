@@ -1,4 +1,4 @@
-turtau startup: supply ramp from zero, time to half the operating-point source current
+turtau startup: supply ramp from zero, time until the source stays within 10% of its operating-point current
 * gmin 1e-18 S, six decades under the 1.25 pS of one segment
 .option gmin=1e-18
 
@@ -18,8 +18,9 @@ let isrc_op = @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
 echo "isrc_op = $&isrc_op" > op.txt
 
 * from all nodes at zero, as at power-up
+* 300 ms: the source settles in 10 to 15 ms, and a late one must fail with a figure, not pass unseen
 save @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
-tran 100u 1 uic
+tran 100u 300m uic
 let isrc = @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
 wrdata startup.txt isrc
 .endc

@@ -326,10 +326,34 @@ current ``isrc_pa``, ``vref_v``, the OTA input levels and ``nd1_vds_min_v`` from
 operating point (``benches/bias_probe.inc``). Measurements are made by ``tools/measure.py`` from the
 vectors that each deck writes.
 
-The start-up time is the start of the last stretch in which the SBCS output current stays at or
-above half of its operating-point value at the same corner, so a displacement spike during the
-supply ramp is not counted. The run counts as settled only when its last tenth lies within 10% of
-the operating-point current and moves by under 3%. A run that has not settled reports the run's
-length (1 s, a lower bound) as its start-up time, with ``settled = 0``, so the row fails with a
-figure. A measurement fails outright when the operating-point current is under 5 pA or a vector is
-missing.
+The start-up time is the time after which the SBCS output current stays within 10% of its
+operating-point value at the same corner. An overshoot counts until it has come back into that
+band, so the injector's kick (about 210 nA at tt, printed as ``isrc_peak_pa``) is not taken for a
+start. The run lasts 300 ms, long enough for the 10 to 15 ms that the source takes and short enough
+that a source settling late fails with a figure. A run that ends outside the band, or whose last
+tenth still moves by more than 3%, reports the run's length (300 ms, over the 250 ms limit) with
+``settled = 0``. A measurement fails outright when the operating-point current is under 5 pA or a
+vector is missing.
+
+Noise
+-----
+
+The kit's MOS noise model gives a pseudo-resistor at V_DS = 0 only about 8% of the thermal noise
+4kT/R that it must have in equilibrium. ``tests/test_noise.py`` shows it on one chain at zero bias
+with 20 pA into P_REF (7.8% of 4kT/R at 1 Hz, with R = 472 GOhm from a 10 mV DC step). The
+``noise`` bench therefore adds each chain's thermal noise to the kit's .noise result.
+
+The bench wraps the IP in zero-volt probes at both ends of each chain and a test current source at
+each OTA input. Three AC runs on the .noise grid give the signal gain, and for each chain the
+transfer from a current at its OTA end to out and the currents and voltages at both of its ends.
+From these the post script finds the chain's short-circuit admittance Y_bb at the OTA end (directly
+for the + chain, whose other end sits on vcm, and from the two-port matrix for the - chain, whose
+other end is out). It adds 4kT Re(Y_bb), taken at the bottom of the sweep, through the measured
+transfer, referred to the input. Higher up the followers drive the gates and a chain is no longer a
+passive two-port, but there its current reaches the input through C1 at well under a hundredth of
+the OTA's noise. The kit's own 8% stays in, so the figure errs high by that share of the chains'
+part.
+
+At tt the kit alone gives 4.99 uVrms from 1 Hz to 1 kHz, each chain adds 1.52 uVrms (456 GOhm
+each), and the total is 5.43 uVrms (schematic, ``signoff sim signoff/turtau.toml noise --corner
+tt``).

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor cut. Each finding below was
-shown with a concrete failing case. The table gives the case, how bad it is, the fix taken and the
-test or run that covers it. A run named for a later stage is not in CI yet and stands in
-``signoff/pending``.
+The plan was reviewed twice before the first transistor cut, and the landed cut and the revised
+plan once more after it. Each finding below was shown with a concrete failing case. The table gives
+the case, how bad it is, the fix taken and the test or run that covers it. A run named for a later
+stage is not in CI yet and stands in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -124,7 +124,8 @@ Second review of the plan
      - every boundary, middle and gate node is a port of ``pr_chain``, and ``pr_wells`` attaches
        each well's diode to its own node one level up (``pr_side``). The drawn core keeps the
        same pins (stage 2).
-     - ``ac`` and ``tempco`` at the hot corners on the schematic now; the extracted runs in stage 2
+     - ``ac`` and ``tempco`` at the hot corners, with the extracted core; LVS of ``pr_core`` holds
+       every pin, and fault ``well_wrong_node`` shows that a well on the wrong node is caught
    * - S4
      - Every chain node must stay above vref + 0.11 V, and out is a chain node. At ss_cold with
        vcm at 0.85 V, out can fall only 0.14 V before the first followers lose their gate drive,
@@ -132,4 +133,104 @@ Second review of the plan
        a large ECG signal. The ac rows are small-signal and cannot show it.
      - misses the function unseen
      - see the design note, section Operating point, for the input range and the vcm chosen.
-     - a full-range tone near 5 Hz at ss_cold checking the shift of out's mean (pending)
+     - ``swing`` rows ``swing_shift`` and ``swing_gain`` at every corner (see T4)
+
+Review of the first transistor cut
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - fc is U-shaped in temperature because I_B rises when cold (25.1 pA at 0 C against
+       20.1 pA at 27 C), so ``tempco`` read 3.06 Hz at ff and 1.98 V at 0 C with no row on it.
+       The 20 samples at tt spread fc from 1.20 to 2.22 Hz (sigma(ln fc) = 0.16).
+     - misses row 1 at a corner the ranges allow
+     - @T1_FIX@
+     - rows ``hp_corner_0c`` to ``hp_corner_70c`` at every corner; the 20-sample crossing run at ff,
+       1.98 V and 0 C (design note, Crossings)
+   * - T2
+     - The kit's channel noise at V_DS = 0 gives a chain about 8% of 4kT/R, so ``noise`` read
+       4.99 uVrms where the chains alone add about 2.1 uVrms.
+     - wrong figure, row still met
+     - The ``noise`` bench measures each chain's short-circuit admittance at the OTA input with
+       zero-volt probes and adds 4kT Re(Y_bb) through the measured transfer to out.
+     - ``input_noise`` row; ``tests/test_noise.py`` runs one chain at zero bias through ngspice
+       and gets 4kT/R within 10%
+   * - T3
+     - The start-up figure timed the injector's overshoot (120 to 310 nA at 16 to 26 us) and read
+       0.010 ms, and the 1 s run checked only its last tenth.
+     - the bench can pass a failing part
+     - t_on is the time after which the source stays within 10% of the operating-point current,
+       from a 300 ms run, and the peak current is printed.
+     - ``startup`` row at every corner; tests of an overshooting, a late and a stuck ramp;
+       fault ``startup_injector_off``
+   * - T4
+     - A 5 mV-peak tone at 5 Hz moved out's mean by 77, 160 and 387 uV at the input at tt,
+       ss_cold and sf_cold.
+     - misses the function unseen
+     - @T4_FIX@
+     - ``swing`` rows ``swing_shift`` (-100 to 100 uV) and ``swing_gain`` (within 0.2 dB) at every
+       corner
+   * - T5
+     - The full over quarter ratio is 2.14 at ss, 1.62 V and 70 C, off the five corners.
+     - margin
+     - judged in CI at that point.
+     - row ``tuning_span_slow_hot`` (``ac`` at ss_cold with the temperature at 70 C)
+   * - T6
+     - With one electrode open the feedback factor rises and the mirror poles may leave little
+       phase margin. Not simulated.
+     - margin, condition not in the specification
+     - run once, recorded.
+     - ``loop_open`` crossing run (design note, Crossings)
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - Once the core is drawn a schematic patch of P_REF changes nothing, and a doubled fc stays
+       inside 0.5 to 4 Hz at most corners.
+     - the faults check fails
+     - The patch changes the layout script and the schematic together, and is aimed at a row on
+       the model's fc at tt (0.9 to 2.0 Hz).
+     - fault 2 with the model (stage 3, pending)
+   * - V2
+     - The model agreement figure is the worst of four settings, and at fs_hot a ladder that
+       follows the mirror is 43% off at the quarter setting.
+     - a locked row judged on a narrower figure
+     - The model bench compares all four settings and carries the hot junctions.
+     - ``model_agreement`` (stage 3, pending)
+   * - V3
+     - 5 mV peak needs 0.95 V of swing at out, which the window at ss_cold (0.75 V) does not give,
+       and a mean-only row passes a clipped tone.
+     - the row had no solution
+     - The input range is 5 mV peak at 1.8 and 1.98 V and @V3_AMPLITUDE@ at 1.62 V, vcm follows
+       vdd, and the swing bench also judges the tone's gain.
+     - ``swing`` rows at every corner
+   * - V4
+     - The first cut's benches took about 95 CPU-minutes, and the new benches would push CI past
+       40 minutes.
+     - margin on the 30-minute aim
+     - The start-up run is 300 ms, and the model bench keeps to its corner's temperature
+       (stage 3).
+     - the CI wall time in the README
+   * - V5
+     - An unconstrained flow times nothing and reports an infinite slack.
+     - two locked rows met with nothing timed
+     - A stated constraint on every port-to-port path, and the flow fails when none is timed.
+     - flow rows (stage 3, pending)

@@ -86,3 +86,24 @@ gm/ID method of the sheet specific current
    Taking I_S where gm/ID falls to 2/3 of its weak-inversion peak gave I_SH = 0.215 nA at tt and
    a 50 times spread across corners, because the peak belongs to the second subthreshold slope.
    The project takes I_SH from the strong-inversion slope of sqrt(ID) instead (36.5 nA at tt).
+
+Testbenches
+-----------
+
+Start-up timed on the injector's kick
+   The first start-up figure was the start of the last stretch above half the operating-point
+   current, which the injector's overshoot (120 to 310 nA at 16 to 26 us) crossed at once, so it
+   read 0.010 ms while the source needed 10 to 14 ms to settle. A 1 s run that judged only its last
+   tenth would also have passed a source settling at 900 ms. The figure is now the time after which
+   the current stays within 10% of the operating-point value, from a 300 ms run.
+
+Chain noise understated by the kit
+   The kit's channel noise at V_DS = 0 gave a chain 7.8% of 4kT/R, so the noise bench read
+   4.99 uVrms where 5.43 uVrms is right. The bench now measures each chain's admittance in place
+   and adds 4kT Re(Y_bb) through the measured transfer.
+
+Admittance of a chain is not passive at high frequency
+   Taking 4kT Re(Y_bb) at every frequency failed above about 500 Hz, where Re(Y_bb) turned
+   negative, because the followers drive the gates from the middle nodes and the gate capacitance
+   is bootstrapped. The conductance is now taken at the bottom of the sweep, where the chain is its
+   channels' conductance.

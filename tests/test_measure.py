@@ -101,61 +101,88 @@ def test_noise_sweep_too_short_fails():
 
 # Start-up
 
-def ramp(t_start, t_rise, final, stop=1.0, points=2001):
+def ramp(t_start, t_rise, final, stop=0.3, points=3001):
     time = np.linspace(0, stop, points)
     current = final * np.clip((time - t_start) / t_rise, 0, 1)
     return time, current
 
 
-def test_startup_time_of_known_ramp():
+def test_settling_of_known_ramp():
+    # enters 18 pA at 0.02 + 0.9 x 0.04 s
     time, current = ramp(0.02, 0.04, 20e-12)
-    t_on, settled = measure.startup_time(time, current, 20e-12)
+    t_on, settled = measure.settling_time(time, current, 20e-12)
     assert settled
-    assert t_on == pytest.approx(0.04, rel=0.01)
+    assert t_on == pytest.approx(0.056, rel=0.01)
 
 
-def test_startup_ignores_a_spike_during_the_ramp():
-    time, current = ramp(0.05, 0.02, 20e-12)
-    current[(time > 0.001) & (time < 0.003)] = 80e-12
-    assert measure.startup_time(time, current, 20e-12) == (pytest.approx(0.06, rel=0.01), True)
+def test_settling_waits_for_an_overshoot_to_decay():
+    # 120 pA at 1 ms, decaying with 5 ms to 20 pA: back under 22 pA at 1 ms + 5 ms x ln(100 / 2)
+    time = np.linspace(0, 0.3, 30001)
+    current = np.where(time < 1e-3, 120e-12 * time / 1e-3, 20e-12 + 100e-12 * np.exp(-(time - 1e-3) / 5e-3))
+    t_on, settled = measure.settling_time(time, current, 20e-12)
+    assert settled
+    assert t_on == pytest.approx(1e-3 + 5e-3 * math.log(50), rel=0.01)
 
 
-def test_startup_judged_against_operating_point_not_final_value():
+def test_settling_of_a_late_ramp():
+    time, current = ramp(0.2, 0.05, 20e-12)
+    assert measure.settling_time(time, current, 20e-12) == (pytest.approx(0.245, rel=0.01), True)
+
+
+def test_settling_from_below_and_above_in_either_order():
+    time = np.linspace(0, 0.3, 3001)
+    from_below = np.where(time < 0.1, 0.0, 20e-12)
+    from_above = np.where(time < 0.1, 60e-12, 20e-12)
+    assert measure.settling_time(time, from_below, 20e-12)[0] == pytest.approx(0.1, abs=2e-4)
+    assert measure.settling_time(time, from_above, 20e-12)[0] == pytest.approx(0.1, abs=2e-4)
+
+
+def test_stuck_source_reports_the_run_length():
     # stuck at 6 pA while the operating point says 20 pA
     time, current = ramp(0.02, 0.04, 6e-12)
-    assert measure.startup_time(time, current, 20e-12) == (1.0, False)
+    assert measure.settling_time(time, current, 20e-12) == (0.3, False)
 
 
-def test_startup_overshoot_is_refused():
+def test_source_held_high_reports_the_run_length():
     time, current = ramp(0.02, 0.04, 100e-12)
-    assert measure.startup_time(time, current, 20e-12) == (1.0, False)
+    assert measure.settling_time(time, current, 20e-12) == (0.3, False)
 
 
-def test_startup_still_creeping_fails():
-    time = np.linspace(0, 1, 2001)
-    current = 20e-12 * time
-    assert measure.startup_time(time, current, 20e-12) == (1.0, False)
+def test_source_still_creeping_reports_the_run_length():
+    time = np.linspace(0, 0.3, 3001)
+    current = 20e-12 * time / 0.3
+    assert measure.settling_time(time, current, 20e-12) == (0.3, False)
 
 
-def test_startup_with_dead_operating_point_fails():
+def test_settling_with_dead_operating_point_fails():
     time, current = ramp(0.02, 0.04, 2e-12)
     with pytest.raises(MeasureError, match="under"):
-        measure.startup_time(time, current, 2e-12)
+        measure.settling_time(time, current, 2e-12)
 
 
-def test_rise_that_never_happens_fails():
-    time = np.linspace(0, 1, 101)
-    with pytest.raises(MeasureError, match="ends at"):
-        measure.first_rise(time, 0.1 * time, 0.5)
+def test_settling_without_a_start_up_fails():
+    time = np.linspace(0, 0.3, 301)
+    with pytest.raises(MeasureError, match="first point"):
+        measure.settling_time(time, np.full_like(time, 20e-12), 20e-12)
 
 
 def test_post_startup_reports_a_source_that_never_starts(tmp_path):
-    time = np.linspace(0, 1, 1001)
+    time = np.linspace(0, 0.3, 301)
     write_table(tmp_path / "startup.txt", {"time": time, "isrc": np.full_like(time, 1e-14)})
     (tmp_path / "op.txt").write_text("isrc_op = 2e-11\n")
     figures = measure.post_startup(tmp_path)
-    assert figures["t_on_ms"] == pytest.approx(1000.0)
+    assert figures["t_on_ms"] == pytest.approx(300.0)
     assert figures["settled"] == 0
+
+
+def test_post_startup_prints_the_peak(tmp_path):
+    time = np.linspace(0, 0.3, 3001)
+    current = np.where(time < 0.01, 150e-12, 20e-12)
+    write_table(tmp_path / "startup.txt", {"time": time, "isrc": current})
+    (tmp_path / "op.txt").write_text("isrc_op = 2e-11\n")
+    figures = measure.post_startup(tmp_path)
+    assert figures["isrc_peak_pa"] == pytest.approx(150.0)
+    assert figures["t_on_ms"] == pytest.approx(10.0, abs=0.2)
 
 
 def test_window_mean_of_a_step():
@@ -262,9 +289,10 @@ def test_post_ac_with_a_setting_missing_fails(tmp_path):
 
 
 def test_cli_prints_figures_and_fails_cleanly(tmp_path, capsys):
-    write_table(tmp_path / "noise.txt", {"frequency": FREQ, "inoise_spectrum": np.full_like(FREQ, 1e-7)})
-    assert measure.main(["noise", "--dir", str(tmp_path)]) == 0
-    assert "vn_in_uvrms = 3.16" in capsys.readouterr().out
-    (tmp_path / "noise.txt").write_text("garbage\n")
-    assert measure.main(["noise", "--dir", str(tmp_path)]) == 1
-    assert "measure noise:" in capsys.readouterr().err
+    write_table(tmp_path / "cmrr.txt", {"frequency": FREQ, "gdm": np.full_like(FREQ, 100.0),
+                                        "gcm": np.full_like(FREQ, 0.1)})
+    assert measure.main(["cmrr", "--dir", str(tmp_path)]) == 0
+    assert "cmrr_50hz_db = 60" in capsys.readouterr().out
+    (tmp_path / "cmrr.txt").write_text("garbage\n")
+    assert measure.main(["cmrr", "--dir", str(tmp_path)]) == 1
+    assert "measure cmrr:" in capsys.readouterr().err

@@ -164,48 +164,70 @@ def integrated_rms(freq, density, f_low=1.0, f_high=1000.0):
     return math.sqrt(float(np.sum(np.diff(grid) * (power[1:] + power[:-1]) / 2)))
 
 
+BOLTZMANN = 1.380649e-23
+
+
+def short_circuit_admittance(first, second, quiet=1e-3):
+    """Y_bb of a two-port with its a end at AC ground, from two AC excitations of the same circuit.
+
+    Each excitation is (v_a, v_b, i_a, i_b) per frequency, with the currents flowing into the two-port.
+    Where the second excitation already holds the a end quiet (|v_a| under quiet |v_b|), its ratio
+    i_b / v_b is Y_bb. Elsewhere the two excitations give the whole matrix, I = Y V.
+    """
+    va1, vb1, ia1, ib1 = (np.asarray(x, dtype=complex) for x in first)
+    va2, vb2, ia2, ib2 = (np.asarray(x, dtype=complex) for x in second)
+    if np.any(vb2 == 0):
+        raise MeasureError("the second excitation leaves the b end at zero")
+    quiet_a = np.abs(va2) <= quiet * np.abs(vb2)
+    determinant = va1 * vb2 - va2 * vb1
+    scale = np.abs(va1 * vb2) + np.abs(va2 * vb1)
+    solvable = np.abs(determinant) > 1e-6 * scale
+    if not np.all(quiet_a | solvable):
+        raise MeasureError("the two excitations are not independent, so the admittance is undetermined")
+    ratio = ib2 / vb2
+    with np.errstate(divide="ignore", invalid="ignore"):
+        solved = (ib2 * va1 - ib1 * va2) / determinant
+    return np.where(quiet_a, ratio, solved)
+
+
+def thermal_noise_density(conductance, transfer, gain, temp_c):
+    """Input-referred power density of 4kT G injected at a node with transfer V/A to the output."""
+    if not conductance > 0:
+        raise MeasureError(f"conductance {conductance:g} S is not positive, so it is not a passive chain")
+    kelvin = temp_c + 273.15
+    return 4 * BOLTZMANN * kelvin * conductance * np.abs(np.asarray(transfer)) ** 2 / np.abs(np.asarray(gain)) ** 2
+
+
 # Start-up
 
-def first_rise(time, value, level):
-    """Start of the run's last stretch at or above level, by linear interpolation.
-
-    A spike that rises through level and falls back, such as displacement current during the supply
-    ramp, is not a rise: the waveform must stay at or above level from that time to the end.
-    """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.size < 2 or np.any(np.diff(time) <= 0):
-        raise MeasureError("a waveform needs matching, rising time and value vectors")
-    if value[-1] < level:
-        raise MeasureError(f"the waveform ends at {value[-1]:g}, under {level:g}")
-    under = np.nonzero(value < level)[0]
-    if under.size == 0:
-        raise MeasureError(f"the waveform starts at {value[0]:g}, already at or above {level:g}")
-    k = int(under[-1]) + 1
-    share = (level - value[k - 1]) / (value[k] - value[k - 1])
-    return float(time[k - 1] + share * (time[k] - time[k - 1]))
-
-
-def startup_time(time, current, current_op, least=5e-12, tolerance=0.1, drift=0.03, tail=0.1):
-    """Time to half the operating-point current, and whether the run settled there.
+def settling_time(time, current, current_op, least=5e-12, tolerance=0.1, drift=0.03, tail=0.1):
+    """Time after which the current stays within tolerance of the operating-point current.
 
     The operating point of the same corner sets the nominal current, so a source that settles at a
-    wrong current fails rather than passing with a fast crossing of half its own final value. A run
-    whose last tenth is more than tolerance away from that current, or still moves by more than
-    drift, has not started: its start-up time is then the run's length, a lower bound.
+    wrong current fails rather than passing on its own final value. An overshoot counts until it has
+    come back into the band. A run that ends outside the band, or whose last tenth still moves by more
+    than drift, has not settled: its figure is then the run's length, a lower bound.
     """
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("a waveform needs matching, rising time and current vectors")
     if current_op < least:
         raise MeasureError(f"operating-point current {current_op:g} A is under {least:g} A")
     final = current[time >= time[-1] - tail * (time[-1] - time[0])]
     if final.size < 2:
         raise MeasureError("too few points in the last part of the run to judge settling")
-    settled = (abs(float(final.mean()) - current_op) <= tolerance * current_op
-               and float(final.max() - final.min()) <= drift * current_op)
-    if not settled:
+    low, high = (1 - tolerance) * current_op, (1 + tolerance) * current_op
+    inside = (current >= low) & (current <= high)
+    if not inside[-1] or float(final.max() - final.min()) > drift * current_op:
         return float(time[-1]), False
-    return first_rise(time, current, current_op / 2), True
+    outside = np.nonzero(~inside)[0]
+    if outside.size == 0:
+        raise MeasureError("the current is within the band from the first point, so the run shows no start-up")
+    k = int(outside[-1])
+    edge = high if current[k] > high else low
+    share = (edge - current[k]) / (current[k + 1] - current[k])
+    return float(time[k] + share * (time[k + 1] - time[k])), True
 
 
 def window_mean(time, value, start):
@@ -305,22 +327,73 @@ def post_tempco(folder):
     return figures
 
 
-def post_noise(folder):
-    curve = read_table(folder / "noise.txt", ("frequency", "inoise_spectrum"))
-    return {"vn_in_uvrms": 1e6 * integrated_rms(curve["frequency"], curve["inoise_spectrum"])}
+def _complex_columns(table, *names, freq=None):
+    """Complex vectors of an ac table, interpolated in log frequency onto freq where it is given."""
+    columns = [table[f"{name}_re"] + 1j * table[f"{name}_im"] for name in names]
+    if freq is None:
+        return columns
+    grid = np.log(table["frequency"])
+    if freq[0] < table["frequency"][0] * (1 - 1e-6) or freq[-1] > table["frequency"][-1] * (1 + 1e-6):
+        raise MeasureError("the ac sweep does not span the noise sweep")
+    at = np.log(freq)
+    return [np.interp(at, grid, column.real) + 1j * np.interp(at, grid, column.imag) for column in columns]
+
+
+def corner_temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasureError("SIGNOFF_TEMP is not set, so the thermal noise has no temperature")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP is not a number: {text!r}") from None
+
+
+def post_noise(folder, temp_c=None):
+    """Kit .noise plus 4kT Re(Y_bb) of each chain, which the kit's channel noise at V_DS = 0 understates.
+
+    Re(Y_bb) is taken at the bottom of the sweep, where the chain is its channels' conductance. Higher
+    up, the followers drive the gates and the chain is no passive two-port, but there its current noise
+    reaches the input through C1 at under a hundredth of the OTA's. The kit's own share of the channel
+    noise (about 8% of 4kT/R) stays in, so the figure errs high by that much of the chains' part.
+    """
+    temp_c = corner_temperature() if temp_c is None else temp_c
+    kit = read_table(folder / "noise.txt", ("frequency", "inoise_spectrum"))
+    chain_p = [f"p{name}_{part}" for name in ("va", "vb", "ia", "ib") for part in ("re", "im")]
+    chain_n = [f"n{name}_{part}" for name in ("va", "vb", "ia", "ib") for part in ("re", "im")]
+    signal = read_table(folder / "ac_signal.txt", ["frequency", "out_re", "out_im"] + chain_p + chain_n)
+    test_p = read_table(folder / "ac_test_p.txt", ["frequency", "out_re", "out_im"] + chain_p)
+    test_n = read_table(folder / "ac_test_n.txt", ["frequency", "out_re", "out_im"] + chain_n)
+    # .noise steps a decade slightly differently from .ac, so the ac tables are read at its points
+    freq = kit["frequency"]
+    gain = _complex_columns(signal, "out", freq=freq)[0]
+    density = kit["inoise_spectrum"] ** 2
+    figures = {"vn_kit_uvrms": 1e6 * integrated_rms(freq, kit["inoise_spectrum"])}
+    for chain, test in (("p", test_p), ("n", test_n)):
+        names = [f"{chain}{name}" for name in ("va", "vb", "ia", "ib")]
+        y_bb = short_circuit_admittance(_complex_columns(signal, *names, freq=freq),
+                                        _complex_columns(test, *names, freq=freq))
+        conductance = float(np.real(y_bb[0]))
+        added = thermal_noise_density(conductance, _complex_columns(test, "out", freq=freq)[0], gain, temp_c)
+        density = density + added
+        figures[f"vn_chain_{chain}_uvrms"] = 1e6 * integrated_rms(freq, np.sqrt(added))
+        figures[f"r_chain_{chain}_gohm"] = 1e-9 / conductance
+    figures["vn_in_uvrms"] = 1e6 * integrated_rms(freq, np.sqrt(density))
+    return figures
 
 
 def post_startup(folder):
     operating = read_values(folder / "op.txt", ("isrc_op",))
     run = read_table(folder / "startup.txt", ("time", "isrc"))
-    t_on, settled = startup_time(run["time"], run["isrc"], operating["isrc_op"])
-    return {"t_on_ms": 1e3 * t_on, "settled": int(settled), "isrc_final_pa": 1e12 * float(run["isrc"][-1])}
+    t_on, settled = settling_time(run["time"], run["isrc"], operating["isrc_op"])
+    return {"t_on_ms": 1e3 * t_on, "settled": int(settled), "isrc_op_pa": 1e12 * operating["isrc_op"],
+            "isrc_peak_pa": 1e12 * float(run["isrc"].max()), "isrc_final_pa": 1e12 * float(run["isrc"][-1])}
 
 
 def post_supply(folder):
     operating = read_values(folder / "op.txt", ("isrc_op",))
     run = read_table(folder / "supply.txt", ("time", "idd", "isrc"))
-    t_on, settled = startup_time(run["time"], run["isrc"], operating["isrc_op"])
+    t_on, settled = settling_time(run["time"], run["isrc"], operating["isrc_op"])
     if not settled:
         raise MeasureError("the source has not settled at its operating-point current, so there is no running supply current")
     start = max(2 * t_on, run["time"][-1] / 2)
@@ -363,8 +436,47 @@ def post_cmrr(folder):
     return {"cmrr_50hz_db": 20 * math.log10(dm / cm)}
 
 
+def post_swing(folder):
+    values = read_values(folder / "swing.txt", ("out_op", "amplitude", "frequency", "cycles"))
+    response = read_table(folder / "ac_full.txt", ("frequency", "gain"))
+    run = read_table(folder / "swing_tone.txt", ("time", "vin", "vout"))
+    frequency = values["frequency"]
+    cycles = values["cycles"]
+    if frequency <= 0 or cycles < 1 or cycles != int(cycles):
+        raise MeasureError(f"a tone of {frequency:g} Hz over {cycles:g} cycles cannot be measured")
+    cycles = int(cycles)
+
+    tone_in = tone_amplitude(run["time"], run["vin"], frequency, cycles)
+    tone_out = tone_amplitude(run["time"], run["vout"], frequency, cycles)
+    if tone_out <= 0:
+        raise MeasureError("no tone at out")
+    stated = values["amplitude"]
+    if stated <= 0 or abs(tone_in - stated) > 0.02 * stated:
+        raise MeasureError(f"the input tone is {1e3 * tone_in:.4g} mV, the deck states {1e3 * stated:.4g} mV")
+
+    # Start the window exactly a whole number of cycles before the end, so that the mean holds
+    # no part of a cycle.
+    start = run["time"][-1] - cycles / frequency
+    inside = run["time"] > start
+    window_time = np.concatenate(([start], run["time"][inside]))
+    window_out = np.concatenate(([np.interp(start, run["time"], run["vout"])], run["vout"][inside]))
+    shift = window_mean(window_time, window_out, start) - values["out_op"]
+
+    # The mean is referred to the input through the passband gain, the tone through the
+    # small-signal gain at its own frequency, which the high-pass corner has already lowered.
+    passband = magnitude_at(response["frequency"], response["gain"], 100.0)
+    small_signal = magnitude_at(response["frequency"], response["gain"], frequency)
+    return {"shift_uv": 1e6 * shift / passband,
+            "gain_error_db": 20 * math.log10(tone_out / tone_in) - 20 * math.log10(small_signal),
+            "amplitude_mv": 1e3 * tone_in,
+            "shift_out_mv": 1e3 * shift,
+            "out_low_v": float(window_out.min()),
+            "out_high_v": float(window_out.max())}
+
+
 POSTS = {"ac": post_ac, "tempco": post_tempco, "noise": post_noise, "startup": post_startup,
-         "supply": post_supply, "function": post_function, "loop": post_loop, "cmrr": post_cmrr}
+         "supply": post_supply, "function": post_function, "loop": post_loop, "cmrr": post_cmrr,
+         "swing": post_swing}
 
 
 def main(argv=None):
