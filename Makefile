@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/turtau.toml
 CORNER ?= tt
-BENCHES := ac tempco noise supply startup loop function cmrr
+BENCHES := ac tempco noise supply startup loop function cmrr swing
 
 .PHONY: setup cells test signoff check gmid clean layout layout-plot $(BENCHES)
 

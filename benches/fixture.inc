@@ -13,8 +13,8 @@ cep sp ep 47n
 ren sn en 51k
 cen sn en 47n
 
-* vcm from a fixed reference through its source resistance
-vvcm vcm_source 0 dc 0.85
+* vcm at 0.58 vdd through its source resistance, the middle of out's swing window at every corner
+vvcm vcm_source 0 dc {0.58 * vdd}
 rvcm vcm_source vcm 10k
 
 * setting pins through a source resistance (00 full, 01 half, 10 third, 11 quarter)

@@ -1,6 +1,8 @@
 turtau function: 100 Hz tone through the electrodes, whole IP in a transient
 * gmin 1e-18 S, six decades under the 1.25 pS of one segment
 .option gmin=1e-18
+* KLU: the default sparse solver took 6 minutes for one operating point at ss_cold, KLU 10 s
+.option klu
 
 vdd vdd 0 dc {vdd}
 * 1 mV differential, 0.1 V at out

@@ -1,6 +1,8 @@
 pr_core chain_r: small-signal resistance of chain p at 20 pA into vref
 * gmin 1e-18 S, six decades under the 1.25 pS of one segment
 .option gmin=1e-18
+* KLU: the default sparse solver took 6 minutes for one operating point at ss_cold, KLU 10 s
+.option klu
 
 vdd vdd 0 dc {vdd}
 iref 0 vref dc 20p

@@ -1,6 +1,8 @@
 turtau supply: supply current after power-up, full setting
 * gmin 1e-18 S, six decades under the 1.25 pS of one segment
 .option gmin=1e-18
+* KLU: the default sparse solver took 6 minutes for one operating point at ss_cold, KLU 10 s
+.option klu
 
 * 10 us supply ramp; the operating point takes the dc value
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})

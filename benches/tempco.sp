@@ -1,6 +1,8 @@
 turtau tempco: full-setting response from 0 to 70 C
 * gmin 1e-18 S, six decades under the 1.25 pS of one segment
 .option gmin=1e-18
+* KLU: the default sparse solver took 6 minutes for one operating point at ss_cold, KLU 10 s
+.option klu
 
 vdd vdd 0 dc {vdd}
 vsigp sp 0 dc 0.9 ac 0.5

@@ -1,9 +1,18 @@
 * ota: symmetrical OTA, pfet_01v8_lvt input pair, 1:2 NMOS mirrors, 250 nA tail
 .subckt ota vdd vss inp inn out ib
 
-* tail mirror 1:1 from ib, one pfet_01v8 W=4 L=20 each: vdsat 0.17 V leaves the tail 0.27 V at ss_cold
-XPREF ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPTAIL tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail mirror 1:1 from ib, 4 units of pfet_01v8 W=4 L=20 a side
+* Four units at 62.5 nA each bring vdsat from 0.17 V to 0.09 V, so the tail stays saturated
+* with vcm at 0.58 vdd (0.94 V) at ss_cold. W stays at 4 to keep the mirror's model bin.
+XPREF0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPREF1 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPREF2 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPREF3 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+XPTAIL0 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPTAIL1 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPTAIL2 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPTAIL3 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, 10 lvt units W=10.8 L=2.5 a side: 270 um^2 for 1/f, gm/ID 22 at tt and 20 at ff_hot
 * Body is at vdd, not at tail. The body effect and L=2.5 raise VSG so that the pair stays

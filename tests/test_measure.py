@@ -282,6 +282,16 @@ def test_post_ac_on_synthetic_settings(tmp_path):
     assert figures["fh_hz"] == pytest.approx(2e3, rel=0.02)
 
 
+@pytest.mark.parametrize("broken", ["full", "third"])
+def test_post_ac_with_a_setting_off_its_operating_point_fails(tmp_path, broken):
+    # a setting whose corner sits at 73 Hz has lost about 2 dB at 100 Hz
+    for name, f_low in zip(measure.SETTINGS, (1.3, 0.65, 0.433, 0.325)):
+        f_low = 73.0 if name == broken else f_low
+        write_table(tmp_path / f"ac_{name}.txt", {"frequency": FREQ, "gain": band_pass(FREQ, f_low, 2e3)})
+    with pytest.raises(MeasureError, match="operating point"):
+        measure.post_ac(tmp_path)
+
+
 def test_post_ac_with_a_setting_missing_fails(tmp_path):
     write_table(tmp_path / "ac_full.txt", {"frequency": FREQ, "gain": band_pass(FREQ, 1.3, 2e3)})
     with pytest.raises(MeasureError, match="missing"):

@@ -301,10 +301,19 @@ def phase_margin(freq, loop_gain):
 SETTINGS = ("full", "half", "third", "quarter")
 
 
-def post_ac(folder):
+def post_ac(folder, gain_spread_db=1.0):
+    """Corners of the four settings. The settings share the OTA and the capacitors, so a passband gain
+    that differs from the full setting's by more than gain_spread_db means that setting's operating
+    point is not the amplifier's (a failed operating point carries on silently in ngspice)."""
     curves = {name: read_table(folder / f"ac_{name}.txt", ("frequency", "gain")) for name in SETTINGS}
     corners = {name: lower_corner(curve["frequency"], curve["gain"]) for name, curve in curves.items()}
     full = curves["full"]
+    reference = gain_db(full["frequency"], full["gain"])
+    for name, curve in curves.items():
+        setting_gain = gain_db(curve["frequency"], curve["gain"])
+        if abs(setting_gain - reference) > gain_spread_db:
+            raise MeasureError(f"the {name} setting's gain at 100 Hz is {setting_gain:.2f} dB against the full "
+                               f"setting's {reference:.2f} dB, so its operating point is not the amplifier's")
     figures = {f"fc_{name}_hz": corners[name] for name in SETTINGS}
     figures["fc_ratio"] = corners["full"] / corners["quarter"]
     figures["fc_ratio_half"] = corners["full"] / corners["half"]
