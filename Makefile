@@ -5,7 +5,7 @@ CONFIG := signoff/turtau.toml
 CORNER ?= tt
 BENCHES := ac tempco noise supply startup loop function cmrr swing
 
-.PHONY: setup cells test signoff check gmid clean layout layout-plot $(BENCHES)
+.PHONY: setup cells test signoff check gmid clean layout layout-plot crossings $(BENCHES)
 
 setup:
 	bash .ci/install
@@ -18,7 +18,8 @@ cells:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run signoff/pr_core.toml
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending"
 	@cat signoff/pending
@@ -33,6 +34,9 @@ layout:
 
 layout-plot:
 	$(PYTHON) layout/plot_pr_core.py
+
+crossings:
+	$(PYTHON) tools/crossings.py
 
 gmid:
 	$(PYTHON) tools/gmid.py --out doc/gmid

@@ -8,11 +8,14 @@ chains set the high-pass corner. They are biased by a self-biased current source
 current follows the PMOS sheet specific current I_SH, divided by 1 to 4 in a PMOS mirror, and turned
 into a floating gate drive by P_REF and a follower pair in each segment.
 
-Every figure in this note comes from an ngspice run of the schematic with the kit's models, the
-well diodes of ``pr_wells`` and the estimated wire loads. The block figures were taken in block
-testbenches while the cells were sized (not committed). The whole-IP figures are from
+Every figure in this note comes from an ngspice run with the kit's models. The pseudo-resistor
+core (P_REF, the followers and both chains) is simulated as Magic extracts it from its drawn layout,
+with capacitance only, and the well diodes of ``pr_wells`` and ``pr_block`` are added from the drawn
+areas. Every other block is its schematic with estimated wire loads. Block figures were taken in
+block testbenches while the cells were sized (not committed). The whole-IP figures are from
 ``signoff sim signoff/turtau.toml BENCH --corner CORNER --samples 0`` and from the sign-off run that
-the README reports.
+the README reports. A figure marked "first cut" belongs to the earlier design and is kept for
+comparison.
 
 Sheet specific current and unit devices
 ---------------------------------------
@@ -83,58 +86,82 @@ The SBCS follows Tunable CMOS Pseudo-Resistors, Section III-A. P7-P8 is the weak
 self-cascode pair with S7/S8 = 4 and P5-P6 the moderate-inversion pair with S5 = S6, coupled by the
 voltage-following mirror P3-P4/N1-N2. P5 carries 12 I_B, P6 13 I_B, P7 I_B and P8 2 I_B.
 
-In the reference's 180 nm process eq. (5) gives V_DD - V_Y = ln 9 phi_t = 2.2 phi_t. On this kit
-a P7-P8 pair at 20 pA a unit gave 3.3 phi_t, because of the second subthreshold slope. P7 and P8
-are therefore 32 and 8 parallel units (about 0.6 pA a unit), which brings the pair to 2.67 phi_t
-at tt. Eq. (7) with that voltage gives i_f5 = 26, inside the 10 to 30 window, and with
-I_SH = 36.5 nA about 100 series units for S5 = 12 I_B / (I_SH i_f5). The count was trimmed in
-simulation to 92 series units each for P5 and P6, which gives I_B = 20.1 pA at tt.
+In the first cut every PMOS was the 0.5/20 um bias unit. P7-P8 then ran at about 24 pA per square,
+on the kit's second subthreshold slope, and V_DD - V_Y came out at 2.90, 2.63 and 2.37 phi_t at 0,
+27 and 70 C. P5-P6 followed it, so I_B rose by 25% from 27 C to 0 C and fc rose with it (3.06 Hz at
+0 C at ff and 1.98 V). P7 and P8 are now 32 and 8 parallel units of 2/20 um, which brings the pair
+down to a few pA per square. There V_DD - V_Y is 2.41, 2.31 and 2.20 phi_t, close to the ln 9 of
+eq. (5), and I_B no longer climbs when cold. P5 and P6 were retrimmed to 76 series bias units each
+for I_B = 17.1 pA at tt (i_f5 near 17).
 
-.. list-table:: SBCS operating point (block testbench)
+.. list-table:: I_B in pA (block testbench, SBCS with the tuning mirror at the full setting)
    :header-rows: 1
 
-   * - corner
-     - tt
-     - ss_cold
-     - ff_hot
-     - fs_hot
-     - sf_cold
-   * - I_B (pA)
-     - 20.1
-     - 18.7
-     - 22.6
-     - 19.1
-     - 25.5
-   * - SBCS supply (pA)
-     - 298
-     - 279
-     - 336
-     - 284
-     - 378
+   * - process, vdd
+     - 0 C
+     - 27 C
+     - 70 C
+   * - tt, 1.80 V
+     - 17.5
+     - 17.1
+     - 17.4
+   * - ss, 1.62 V
+     - 14.9
+     - 14.9
+     - 15.5
+   * - ff, 1.98 V
+     - 20.3
+     - 19.3
+     - 19.4
+   * - fs, 1.62 V
+     - 17.2
+     - 16.7
+     - 17.0
+   * - sf, 1.98 V
+     - 17.9
+     - 17.4
+     - 17.8
 
-Over temperature at tt the current does not follow I_SH: 25.1, 20.1 and 19.4 pA at 0, 27 and
-70 C. The model's P7-P8 voltage shrinks in units of phi_t as it heats, and P5-P6 follows. The
-corner over temperature still stays within the locked factor of 3 (``tempco`` gives 1.48 at tt),
-but this is the largest term in it.
+Note that I_B now rises slightly when hot instead of falling. This helps the full over quarter
+ratio at ss, 1.62 V and 70 C, because there the quarter setting's channel competes with the
+junctions, and it stays above 2 although fc at tt went down by 16%.
+
+The SBCS is very sensitive to an offset between V_X and V_Y, since P5-P6 gives only about
+0.7 phi_t per e-fold of current. 1 mV between P3 and P4 moves I_B by about 4.5%, and N1 against N2
+acts the same way through the mirror ratio. In the first cut N1-N2 alone gave 58% of the spread of
+I_B. P3 and P4 are now four branches of two 2/20 um units, and every NMOS of the bank is two
+4/20 um units in series. The wide nfet pays twice, because the kit's nfet_01v8 threshold mismatch
+grows as the width falls (a 0.5 um unit has 1.42 times the sigma per unit area of a 4 um one). We
+tried three and four series units in the bank as well. They match better, but the pA-level inner
+nodes made the operating point fail to converge at ss_cold at the half and third settings, which
+the ac bench then read as a 73 Hz corner. The ac bench now refuses a setting whose passband gain
+differs from the full setting's by more than 1 dB.
 
 The source has a zero-current state. Its start-up senses the loop with PSENSE, a one-unit copy
 of P7 that pulls the node ``sense`` up once the source runs, against NBLEED, an nfet whose gate is
 at vss. While ``sense`` is low the injector XPINJ pushes current through P3C into the NMOS bank.
 The 0.46 pF MIM capacitor on ``sense`` holds it low through the supply ramp. The sense path also
-acts at DC, so the operating point lands on the running state at every corner. Once the source
-runs the injector is off, leaking 0.6 fA at 27 C and 0.071 pA at 70 C.
+acts at DC, so the operating point lands on the running state at every corner. PSENSE stays a
+single bias unit. As a wide unit its drain junction leaked enough at 70 C to lift ``sense`` in a
+stopped source, the injector stayed off, and the operating point at fs_hot landed on the
+zero-current state.
 
-Every NMOS of the bank is two series units and P3C holds P3's drain near 0.8 V. Both keep
-leakage at 70 C from restarting a stopped source quickly. With the injector tied off (the planted
-start-up fault) the source stays under 0.01 pA at tt, ss_cold and sf_cold, but restarts by itself
-after 0.66 s at ff_hot and about 1 s at fs_hot.
+The larger bank adds gate capacitance, so the source now settles in 59 to 74 ms after the supply
+ramp instead of 10 to 15 ms. That is over the 50 ms of the plan's budget but well inside the 250 ms
+limit. With the injector tied off (the planted start-up fault) the source stays under 1 pA for the
+whole 300 ms run at every corner, so the start-up row fails.
 
 Tuning mirror and decoder
 -------------------------
 
-``tune_mirror`` has four diode-connected input units and one output unit, all bias units. A
-deselected unit's gate goes to vdd and a selected one's to iin, through PMOS switches, so no
-switch junction sits on iout. The decoder turns sel1 sel0 into the thermometer code from kit
+``tune_mirror`` has four diode-connected input units and one output unit. Each of them is a stack
+of six 0.5/20 um bias units in series, because IN0 against OUT is the whole mirror error at the
+full setting and as single units they gave 10% of the variance of ln fc. The stack has six times the
+area and still only one drain junction on iout, so the leakage into iout at 70 C is unchanged
+(0.077 pA at ss and fs, 0.36 pA at ff with iin open). The diode drop is larger, and iin sits at
+0.86 V at ss, 1.62 V and 0 C, which still leaves the gate switches room. A deselected unit's gate
+goes to vdd and a selected one's to iin, through PMOS switches, so no switch junction sits on
+iout. The decoder turns sel1 sel0 into the thermometer code from kit
 cells (nor2_1, nand2_1 and four inv_1).
 
 .. list-table:: Decoder
@@ -161,123 +188,350 @@ cells (nor2_1, nand2_1 and four inv_1).
      - 1 1 1
      - I_B / 4
 
-In its block testbench the mirror gives 1.032, 0.518, 0.346 and 0.260 of iin at tt, within 1% of
-the ideal steps relative to the full setting. Its leakage into iout at 70 C is 0.077 pA. Note
+In the ac bench the steps of fc are 1.99, 2.97 and 3.94 at tt, within 2% of the ideal 2, 3 and 4.
+Note
 that the kit's standard-cell netlists carry no junction areas, so the decoder's own junction
 leakage is missing from every figure.
 
 Pseudo-resistor chain
 ---------------------
 
-A segment (``pr_seg``) is two back-to-back groups of k = 7 series units, each group's n-well at its
-outer terminal. Its follower (``fvref_fol``) senses the middle node m and drives g = m - vref, so
-the gate drive of the upstream group rises with the drop in either direction. P_REF is p = 8
-parallel units with shared drains. With S_ref / S_group = p k, eq. (1) of Tunable CMOS
-Pseudo-Resistors gives
+A segment is two back-to-back groups of k = 7 series units, each group's n-well at its outer
+terminal. Its follower senses the middle node m and drives g = m - vref, so the gate drive of the
+upstream group rises with the drop in either direction. P_REF is p = 8 parallel units with shared
+drains. All of it is one leaf cell, ``pr_core``, typed out by ``cells/gen_pr.py``. With
+S_ref / S_group = p k, eq. (1) of Tunable CMOS Pseudo-Resistors gives
 
-    R_chain = N (2 phi_t / Ibias) p k = 3 x 2.59 GOhm x 56 = 434 GOhm at 20 pA and 27 C,
+    R_chain = N (2 phi_t / Ibias) p k = 3 x 3.03 GOhm x 56 = 508 GOhm at 17.1 pA and 27 C,
 
-which with C2 = 0.2 pF and the real OTA gain gives fc = 1.60 Hz at tt in the ``ac`` bench.
+which with C2 = 0.2 pF and the real OTA gain gives fc = 1.34 Hz at tt in the ``ac`` bench. The
+drawn core alone, with 20 pA forced into vref, gives 472, 436 and 418 GOhm a chain at tt, ss_cold
+and ff_hot (``signoff run signoff/pr_core.toml``, extracted), against 434 GOhm from the formula.
 
 N = 3 segments. Each extra segment adds a well and its perimeter leakage. At ff_hot in the quarter
 setting, with nine-unit groups, N = 3 gave V_leak = 173 mV, N = 5 gave 416 mV and N = 9 gave
-776 mV or lost the followers. The seven-unit groups then cut the wells' leakage and the inner p+
-junctions that shunt the channel when hot (see ``doc/failures.rst``). The two internal wells of a
-chain are 27.4 um^2 each, about 40 fF together at the operating point, well under the 0.15 pF
-budget, so the chain stays close to a lumped resistor (``peak_db`` is 0.2 dB).
+776 mV or lost the followers (first cut). The seven-unit groups then cut the wells' leakage and the
+inner p+ junctions that shunt the channel when hot (see ``doc/failures.rst``). The two internal
+wells of a chain are 22.6 um^2 each as drawn, about 35 fF together at the operating point, well
+under the 0.15 pF budget, so the chain stays close to a lumped resistor (``peak_db`` is 0.2 to
+0.3 dB).
 
-The followers are one nfet unit each (ND1 and ND2 identical, isolated p-wells, body at source).
-They draw 0.55 nA each at tt, 0.97 nA at ss_cold and 12 nA at sf_cold, over the 0.5 nA budget of
-the plan, because vref moves from 0.27 to 0.57 V across the corners and ND1 sits near threshold.
-The six followers still take under 75 nA at sf_cold, and at fs_hot a follower carries 28 times its
-g-node leakage.
+The followers are one 0.5/20 um nfet unit each (ND1 and ND2 identical, isolated p-wells, body at
+source). In the first cut they drew 0.55 nA each at tt, 0.97 nA at ss_cold and 12 nA at sf_cold,
+over the 0.5 nA budget of the plan, because vref moves from 0.26 to 0.56 V across the corners and
+ND1 sits near threshold. The six followers still take under 75 nA at sf_cold, and at fs_hot a
+follower carried 28 times its g-node leakage. These follower figures were not measured again after
+vcm moved.
 
-Operating point
----------------
+Drawn core
+----------
+
+``layout/pr_core.py`` draws the core with gdstk and writes ``build/gds/pr_core.gds``
+(``make layout``). Both chains sit in one array of 0.42/1.5 um pfet units. Each group of seven units
+is a single strip of diffusion whose inner diffusions are left bare, so a group has contacts only
+at its two ends. The chains' wells alternate row by row (pa, na, pn1, nn1, then P_REF, then pn2,
+nn2, pb, nb), so that a gradient across the array hits both chains alike, and a row of shorted
+dummies at vdd closes the array above and below. The twelve followers sit to the right of a channel
+of metal-2 tracks, in one deep n-well at vdd, each nfet in its own isolated p-well. Every port is
+labelled on metal in the top cell. The plot in ``doc/plots/pr_core.png`` is made by
+``layout/plot_pr_core.py`` (``make layout-plot``).
+
+Every boundary node of a chain has its own n-well, and the two groups that meet at an inner node
+share that node's well, one strip above the other. Each well is tapped by an n+ tap butted against
+its strip's outer contact, which ties the well to the group's outer terminal without a separate
+tap row. That is why the drawn wells are smaller than the first estimates.
+
+.. list-table:: Wells as drawn (printed by the layout script)
+   :header-rows: 1
+
+   * - well
+     - area (um^2)
+     - perimeter (um)
+     - first estimate (um^2)
+   * - chain end (pa, pb, na, nb)
+     - 11.34
+     - 28.68
+     - 18.7
+   * - shared inner node (pn1, pn2, nn1, nn2)
+     - 22.55
+     - 30.34
+     - 27.4
+   * - P_REF (vref)
+     - 13.84
+     - 34.64
+     - 15.0
+   * - follower p-well (each of 12)
+     - 27.66
+     - 46.10
+     - 39.8
+   * - deep n-well (all followers)
+     - 632.7
+     - 100.8
+     - 3 x 194
+
+The 0.84 um minimum n-well width sets the height of an end well. A p-well is a 1.27 um wide hole
+in the n-well (the n-well spacing) and is tapped at both ends, because a 20 um device cannot keep
+every n-diffusion within 15 um of a single p-tap. The deep n-well needs 1.03 um of enclosure
+around the holes and 4.5 um of spacing to the chain wells.
+
+At a strip's outer end a dummy transistor closes the strip with its gate, source and drain tied to
+the outer node, so LVS drops it. At the middle end we draw only a dummy poly line beside the
+diffusion. A dummy transistor there adds a stub of p+ junction at m, which leaks across its group
+when hot. In the first drawing it raised the extracted fc at ff_hot by 16% and dropped the tuning
+ratio to 2.21.
+
+``cells/gen_pr.py`` imports the script's well geometry to type out the n-well, p-well and deep
+n-well diodes in ``pr_wells`` and ``pr_block``, which no MOS model or extraction holds. The
+extraction carries the wire loads that used to be estimated. ``signoff/pr_core.toml`` checks the
+core in Magic's and KLayout's DRC, netgen's LVS and the capacitance-only extraction (area
+1494 um^2, 304 fF of wiring), and holds one chain's small-signal resistance at 20 pA into vref to 200
+to 1590 GOhm, the range in which C2 = 0.2 pF keeps 1/(2 pi R C2) inside 0.5 to 4 Hz. With the
+extracted core the amplifier's fc lies within about 1.5% of the schematic's at tt, ff_hot and ss at
+70 C.
+
+Operating point and input range
+-------------------------------
 
 vref is P_REF's source-gate voltage. Every chain node must stay at or above vref plus ND1's
 saturation voltage (about 0.11 V), and the OTA inputs must stay where the pfet_01v8_lvt pair keeps
-its tail saturated.
+its tail saturated. out is a chain node too, the driven end of the feedback chain.
 
-.. list-table:: Full setting, from the ``ac`` bench on the schematic
+An ECG lead gives a differential tone of 5 mV peak on top of the electrode offsets, and that swings
+out by about 0.48 V each way. Its swing must therefore stay above the follower floor and below the
+OTA's output ceiling (about vdd - 0.22 V). The bench feeds vcm from 0.58 vdd through 10 kOhm, which
+puts out's mean near the middle of that window at every corner. The integrator must give vcm as
+the same fraction of the supply. We state the input range as 5 mV peak at 1.8 V and above and
+4 mV peak at 1.62 V, where a 5 mV tone already reaches the ceiling at ss_cold.
+
+The OTA tail used to be one 4/20 um unit with a vdsat of 0.17 V, which capped vcm near 0.95 V at
+ss_cold. The reference and the tail are now four such units each, which brings vdsat to 0.09 V and
+leaves 0.19 V across the tail with the inputs at 0.94 V.
+
+.. list-table:: Window at the full setting (``ac`` bench, extracted core)
    :header-rows: 1
 
    * - corner
      - vref (V)
-     - follower floor (V)
-     - OTA inputs, full (V)
-     - OTA inputs, quarter (V)
+     - floor (V)
+     - ceiling (V)
+     - vcm (V)
+     - OTA inputs, full / quarter (V)
      - smallest ND1 V_DS (V)
    * - tt
-     - 0.436
-     - 0.55
-     - 0.850
-     - 0.849
-     - 0.415
+     - 0.430
+     - 0.54
+     - 1.58
+     - 1.044
+     - 1.044 / 1.045
+     - 0.615
    * - ss_cold
-     - 0.510
-     - 0.62
-     - 0.850
-     - 0.849
-     - 0.34
+     - 0.502
+     - 0.61
+     - 1.40
+     - 0.940
+     - 0.939 / 0.939
+     - 0.439
    * - ff_hot
-     - 0.320
-     - 0.43
-     - 0.795
-     - 0.714
-     - 0.48
+     - 0.313
+     - 0.42
+     - 1.76
+     - 1.148
+     - 1.092 / 1.012
+     - 0.784
    * - fs_hot
-     - 0.269
-     - 0.38
-     - 0.789
-     - 0.701
-     - 0.53
+     - 0.264
+     - 0.37
+     - 1.40
+     - 0.940
+     - 0.877 / 0.792
+     - 0.619
    * - sf_cold
-     - 0.570
-     - 0.68
-     - 0.850
-     - 0.850
-     - 0.28
+     - 0.558
+     - 0.67
+     - 1.76
+     - 1.148
+     - 1.148 / 1.148
+     - 0.591
 
-vcm is 0.85 V, fed by the bench through 10 kOhm. The OTA keeps more than 65 dB of gain with its
-inputs from 0.6 to 0.85 V at every corner, so the drop of up to 0.15 V at the hot quarter setting
-stays inside the window. vref is lower than the 0.45 to 0.6 V that the plan expected for long
-units, because the pseudo-resistor unit is short and P_REF runs at about 9 pA per square.
+The ``swing`` bench runs the stated tone at 5 Hz for ten cycles from the operating point and
+measures the last five. ``shift_uv`` is out's mean less its operating-point value, divided by the
+gain at 100 Hz. ``gain_error_db`` compares the tone's fitted gain with the small-signal gain at 5 Hz
+from the same run, because the high-pass corner already moves the gain at 5 Hz by a few tenths of a
+dB. The gain row catches clipping, which the DC loop hides from the mean.
 
-Signal swing at out is the open point of the window (second review, S4). out is the driven end of
-the feedback chain, so a large negative excursion pulls the first segment's middle node towards the
-follower floor. At sf_cold the floor is 0.68 V, 0.17 V under vcm, which is 1.7 mV at the input. The
-full-range tone at ss_cold and sf_cold that would show the shift of out's mean has not been run
-yet, so the input range of this cut is not stated as met.
+.. list-table:: Swing bench, extracted core (``signoff run signoff/turtau.toml``; rows: shift -100 to 100 uV, gain within 0.2 dB)
+   :header-rows: 1
+
+   * - corner
+     - tone (mV)
+     - shift (uV)
+     - gain error (dB)
+     - out, lowest to highest (V)
+   * - tt
+     - 5
+     - -73.3
+     - -0.000
+     - 0.557 to 1.509
+   * - ss_cold
+     - 4
+     - -56.5
+     - +0.004
+     - 0.548 to 1.315
+   * - ff_hot
+     - 5
+     - -256.1
+     - -0.449
+     - 0.688 to 1.554
+   * - fs_hot
+     - 4
+     - -216.0
+     - -0.261
+     - 0.557 to 1.274
+   * - sf_cold
+     - 5
+     - -56.8
+     - +0.041
+     - 0.663 to 1.618
+
+At tt and the cold corners the remaining shift comes from the chain itself, not from the window:
+moving vcm by 0.1 V changes it by less than 10 uV. When hot, two effects of the core take over and
+both swing rows are missed at ff_hot and fs_hot. The well leakage holds about 55 mV across the
+feedback chain, so the tone raises the chain's mean current on its exponential characteristic and
+out's mean falls. With the well diodes removed the ff_hot shift drops from -224 to -22 uV, and
+moving vcm to 1.05 or 1.15 V changes nothing. The tone's gain is also low, because the first
+segment carries about 0.1 V a group at 5 Hz and the hot channel and p+ junctions conduct more than
+they do at small signal. The OTA is not the cause (its large-signal gain at ff_hot is 2275 against
+2346 small-signal), and zeroing the chain's junction areas takes the gain error from -0.44 to
+-0.19 dB. In a schematic trial a chain of six four-unit segments brought the ff_hot gain error to
+-0.04 dB and the shift to -125 uV. A leakage-return junction at each OTA input nulled V_leak and cut
+the hot shift to about -25 uV, but left the gain error at -0.48 dB and made the ss_cold operating
+point land in a wrong state (vref 0.10 V, out 0.05 V), so it was withdrawn. The rows stay open in
+``signoff/pending`` with these attempts (``doc/failures.rst``). The fix needs a core with more,
+shorter segments, which must be drawn again.
 
 Leakage at 70 C
 ---------------
 
 The kit's ps2nw diode leaks 0.67 fA at 27 C and 0.29 pA at 70 C from a 23 x 8 um well at 0.9 V,
 against 84 fA measured for the same well in the reference design at its highest temperature
-(Tunable CMOS Pseudo-Resistors, Section IV). Our wells are smaller, 18.7 um^2 at the chain ends and
-27.4 um^2 where two groups merge, so each leaks roughly 30 to 45 fA when hot. The leakage flows out
+(Tunable CMOS Pseudo-Resistors, Section IV). Our wells are smaller, 11.3 um^2 at the chain ends and
+22.6 um^2 where two groups merge (as drawn), so each leaks roughly 25 to 40 fA when hot. The leakage flows out
 of every well node into the substrate, so both chains drop from their driven ends towards the
 OTA inputs. Because both inputs drop alike and out follows vcm, it shows as a common-mode shift
-of the inputs, 0.15 V at most (fs_hot, quarter setting), under the 0.25 V budget.
+of the inputs, 0.15 V at most (fs_hot, quarter setting: 0.792 V against vcm at 0.940 V), under the
+0.25 V budget.
 
 The p+ junctions inside each group conduct 0.7 to 1.6 pS into their own well at 70 C, more than a
 group's channel at the quarter setting. They are the reason for the short units with uncontacted
 inner diffusions. The leakage into Ibias is P_REF's drains and well (0.19 pA at ff_hot in the
-quarter setting) plus the mirror's output drain (0.077 pA), about 0.27 pA in all, slightly over the
-0.25 pA budget of the plan. The full over quarter corner ratio at 70 C is 2.35 at ff_hot and 2.28
-at fs_hot.
+quarter setting, first cut) plus the mirror's output drain (0.077 pA), about 0.27 pA in all,
+slightly over the 0.25 pA budget of the plan. The full over quarter corner ratio at 70 C is 2.29 at
+ff_hot, 2.24 at fs_hot and 2.14 at ss, 1.62 V and 70 C (extracted core).
+
+Corner over temperature and mismatch
+------------------------------------
+
+With the flattened source, fc at the full setting stays within a factor of 1.3 from 0 to 70 C at
+every corner, and inside 0.5 to 4 Hz at every temperature of the sweep (``tempco`` bench in ``signoff run
+signoff/turtau.toml``, extracted core).
+
+.. list-table:: fc at the full setting in Hz, at 0, 27, 50 and 70 C
+   :header-rows: 1
+
+   * - corner
+     - 0 C
+     - 27 C
+     - 50 C
+     - 70 C
+     - largest over smallest
+   * - tt
+     - 1.46
+     - 1.34
+     - 1.34
+     - 1.64
+     - 1.23
+   * - ss_cold
+     - 1.10
+     - 1.04
+     - 1.06
+     - 1.34
+     - 1.29
+   * - ff_hot
+     - 1.92
+     - 1.73
+     - 1.70
+     - 2.03
+     - 1.20
+   * - fs_hot
+     - 1.63
+     - 1.51
+     - 1.51
+     - 1.84
+     - 1.22
+   * - sf_cold
+     - 1.33
+     - 1.21
+     - 1.20
+     - 1.48
+     - 1.23
+
+Over the 20 mismatch samples at tt fc lies between 0.98 and 1.44 Hz, with sigma(ln fc) = 0.0999
+and sigma(ln I_B) = 0.043 (``signoff sim signoff/turtau.toml ac --corner tt --samples 20``,
+extracted core). The first cut gave 1.20 to 2.22 Hz and 0.16.
+
+We found the contributors with a linear budget. Each device's units were shifted together by 1 mV
+through ``delvto``, its sensitivity d ln I / dV_T was read from one operating point, and it was
+weighted with the kit's sigma for the device's whole area (5.856 mV um for pfet_01v8 and
+3.356 mV um for nfet_01v8 with its width factor). The SBCS and the mirror were run as a block at tt
+and 27 C, and P_REF, the groups and the followers in the whole IP on the ac response of the first
+cut's schematic core. Summed in quadrature, the first cut's budget gives sigma(ln fc) = 0.16, which
+is what its 20 samples showed.
+
+.. list-table:: Share of the variance of ln fc at tt
+   :header-rows: 1
+
+   * - devices
+     - first cut
+     - now
+   * - P_REF against the groups
+     - 23%
+     - 59%
+   * - followers ND1, ND2 of the feedback chain
+     - 5%
+     - 13%
+   * - groups of the feedback chain
+     - 4%
+     - 11%
+   * - SBCS, N1 and N2
+     - 40%
+     - 5%
+   * - SBCS, P3 and P4
+     - 11%
+     - 4%
+   * - SBCS, P8, NOUT and the rest
+     - 7%
+     - 3%
+   * - tuning mirror, IN0 and OUT
+     - 10%
+     - 4%
+   * - sigma(ln fc), all together
+     - 0.160
+     - 0.099
+
+The chain to vcm does not move fc at all in this budget, so only the feedback chain's devices
+count. P_REF is now the largest term by far. It is eight 0.42/1.5 um units (2.6 mV of sigma), and
+quadrupling its area would bring sigma(ln fc) to about 0.07, at the cost of a larger drawn core.
 
 OTA
 ---
 
-The OTA is a symmetrical three-mirror OTA. The reference and the tail are one 4/20 um pfet each,
-mirrored 1:1 from the 250 nA that the bench sinks at ``ib``. The input pair is ten 10.8/2.5 um
+The OTA is a symmetrical three-mirror OTA. The reference and the tail are four 4/20 um pfet units
+each, mirrored 1:1 from the 250 nA that the bench sinks at ``ib``. The input pair is ten 10.8/2.5 um
 pfet_01v8_lvt units a side (270 um^2) with the body at vdd, at gm/ID of 22.7. The NMOS mirrors are
 stacks of seven 4.5/20 um units, diodes one stack and the output sinks two, and the PMOS mirror is
 four stacks of three 4/20 um units a side.
 
-.. list-table:: OTA in the closed C1/C2 loop, inputs at 0.85 V (block testbench)
+.. list-table:: OTA in the closed C1/C2 loop, inputs at 0.85 V (block testbench, first cut's one-unit tail)
    :header-rows: 1
 
    * - corner
@@ -320,7 +574,9 @@ Testbenches
 -----------
 
 Every deck sets ``gmin = 1e-18`` S, six decades under the 1.25 pS channel conductance of a segment,
-and one thread. The electrodes are 51 kOhm in parallel with 47 nF each, the setting pins are driven
+and one thread. Every deck but ``noise`` uses the KLU solver, because the default sparse solver
+took about 6 minutes for one operating point at ss_cold where KLU takes 10 s. KLU breaks .noise, so
+the noise bench keeps the sparse solver. The electrodes are 51 kOhm in parallel with 47 nF each, the setting pins are driven
 through 1 kOhm, vcm through 10 kOhm, and out is loaded with 5 pF. Each deck prints the SBCS output
 current ``isrc_pa``, ``vref_v``, the OTA input levels and ``nd1_vds_min_v`` from its first
 operating point (``benches/bias_probe.inc``). Measurements are made by ``tools/measure.py`` from the
@@ -354,6 +610,57 @@ passive two-port, but there its current reaches the input through C1 at well und
 the OTA's noise. The kit's own 8% stays in, so the figure errs high by that share of the chains'
 part.
 
-At tt the kit alone gives 4.99 uVrms from 1 Hz to 1 kHz, each chain adds 1.52 uVrms (456 GOhm
-each), and the total is 5.43 uVrms (schematic, ``signoff sim signoff/turtau.toml noise --corner
-tt``).
+At tt the kit alone gives 5.02 uVrms from 1 Hz to 1 kHz, the + chain adds 1.45 uVrms (501 GOhm)
+and the - chain 1.40 uVrms (540 GOhm), and the total is 5.41 uVrms (``signoff run
+signoff/turtau.toml``, extracted core).
+
+Crossings
+---------
+
+The five corners leave out some combinations that the specification's ranges allow. We ran each
+once outside CI with ``python3 tools/crossings.py`` (``make crossings``), which writes a
+configuration with the extra corners and the open-electrode loop bench under ``build/crossings``
+and records every command and figure line there. All runs use the extracted core. ss at 1.62 V and
+0 C is the ss_cold corner itself and is judged in CI.
+
+.. list-table:: Crossing runs (every row of the ``ac`` and ``startup`` benches met)
+   :header-rows: 1
+
+   * - point
+     - fc full (Hz)
+     - full over quarter
+     - gain (dB)
+     - fh (Hz)
+     - t_on (ms)
+   * - ff, 1.62 V, 70 C (``--corner ff_hot --at vdd=1.62``)
+     - 1.96
+     - 2.26
+     - 39.56
+     - 1728
+     - 68.3
+   * - ff, 1.98 V, 0 C, 20 samples (``--corner ff_hot --at temp=0 --samples 20``)
+     - 1.37 to 2.07 (1.92 nominal)
+     - 4.00 nominal
+     - 39.55 nominal
+     - 1907 nominal
+     - not run
+   * - ss, 1.62 V, 0 C with res and cap low
+     - 1.41
+     - 3.98 (2.15 at 70 C)
+     - 39.51
+     - 1911
+     - 68.9
+   * - ff, 1.98 V, 70 C with res and cap high
+     - 1.58
+     - 2.28
+     - 39.59
+     - 1747
+     - 64.6
+
+Over the 20 samples at ff, 1.98 V and 0 C, sigma(ln fc) is 0.109 and the highest fc is 2.07 Hz,
+well under 4 Hz, so the cold rise that the first cut showed (3.06 Hz nominal there) is gone.
+
+With the - side electrode open (1 GOhm of leakage and 20 pF of lead to vss in place of the skin
+model, ``benches/loop_open.sp``), C1 sees the lead in series and the feedback factor about doubles.
+The loop's unity-gain frequency rises from 1.62 to 3.07 kHz at tt, and the phase margin falls from
+87.0 to 80.6 deg at tt and to 81.0 deg at ff_hot (2.74 kHz), well above 45 deg.

@@ -152,7 +152,10 @@ Review of the first transistor cut
        20.1 pA at 27 C), so ``tempco`` read 3.06 Hz at ff and 1.98 V at 0 C with no row on it.
        The 20 samples at tt spread fc from 1.20 to 2.22 Hz (sigma(ln fc) = 0.16).
      - misses row 1 at a corner the ranges allow
-     - @T1_FIX@
+     - The SBCS's weak-inversion pair P7-P8 is made of 2/20 um units, which
+       flattens I_B to 17.5, 17.1 and 17.4 pA at 0, 27 and 70 C at tt. P3-P4 and the NMOS bank are
+       wider and the tuning mirror's units are stacks of six. fc is 1.34 Hz at tt and
+       sigma(ln fc) is 0.0999 over the 20 samples.
      - rows ``hp_corner_0c`` to ``hp_corner_70c`` at every corner; the 20-sample crossing run at ff,
        1.98 V and 0 C (design note, Crossings)
    * - T2
@@ -175,7 +178,10 @@ Review of the first transistor cut
      - A 5 mV-peak tone at 5 Hz moved out's mean by 77, 160 and 387 uV at the input at tt,
        ss_cold and sf_cold.
      - misses the function unseen
-     - @T4_FIX@
+     - vcm at 0.58 vdd and a four-unit OTA tail (vdsat 0.09 V), with the input
+       range stated as 5 mV peak at 1.8 V and above and 4 mV at 1.62 V. Met at tt, ss_cold and
+       sf_cold. At ff_hot and fs_hot the wells' leakage across the feedback chain still moves the
+       mean and the hot junctions cost gain, so those two rows stay open in ``signoff/pending``.
      - ``swing`` rows ``swing_shift`` (-100 to 100 uV) and ``swing_gain`` (within 0.2 dB) at every
        corner
    * - T5
@@ -219,7 +225,7 @@ Review of the revised plan
      - 5 mV peak needs 0.95 V of swing at out, which the window at ss_cold (0.75 V) does not give,
        and a mean-only row passes a clipped tone.
      - the row had no solution
-     - The input range is 5 mV peak at 1.8 and 1.98 V and @V3_AMPLITUDE@ at 1.62 V, vcm follows
+     - The input range is 5 mV peak at 1.8 and 1.98 V and 4 mV peak at 1.62 V, vcm follows
        vdd, and the swing bench also judges the tone's gain.
      - ``swing`` rows at every corner
    * - V4

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while building the first transistor cut, with its cause and the fix that is now
-in the design. Figures are from schematic runs in ngspice with the kit's models.
+Each failure met while building the design, with its cause and the fix that is now in it, or the
+attempts made where the failure is still open. Figures are from ngspice runs with the kit's models,
+on the schematic unless the extracted core is named.
 
 Pseudo-resistor and floating reference
 --------------------------------------
@@ -33,6 +34,49 @@ nfet_01v8 at 0.42/20 um fails at ss
    The ss model bin reports a negative Pclm for W = 0.42 um at L = 20 um and the run aborts. The
    followers and the source's NMOS units use 0.5/20 um.
 
+Drawn core
+----------
+
+Dummy transistor at the middle end of a strip leaked when hot
+   The first drawing closed both ends of every strip with a shorted dummy transistor. At the middle
+   end its stub of p+ diffusion sits on node m, and at 70 C that junction leaks across its group.
+   With the extracted core at ff_hot the full-setting fc rose to 2.72 Hz against 2.34 Hz on the
+   schematic, and the tuning ratio fell to 2.21. The middle end now has a dummy poly line beside the
+   diffusion, and only the outer end, whose terminals are all at the well node, keeps a dummy
+   transistor.
+
+Butted taps against the kit's rules
+   The butted n+ taps that tie each well to its strip's outer contact failed three rules on the way:
+   licon spacing to the stub's contact, Magic's 0.3 um from a butted tap to the nearest gate, and
+   the butted-junction rule for one tap spanning two strips. The tap is now 0.35 um long with its
+   contact 0.06 um from its outer edge, the stubs are 0.30 um, and every strip has its own tap.
+
+Dummies not dropped by LVS
+   netgen drops a dummy only when its gate, source and drain are one net. Each dummy gate is now
+   contacted to its own diffusion rather than to the gate comb.
+
+Input range at the hot corners (open)
+-------------------------------------
+
+The 5 mV tone at 5 Hz (4 mV at 1.62 V) misses both swing rows at ff_hot and fs_hot. Figures are
+shift in uV and gain error in dB.
+
+1. vcm swept at fixed values: at tt 0.95, 1.05 and 1.15 V gave -62.5, -59.7 and -56.3 uV, and at
+   sf_cold 1.05 to 1.25 V cut the shift from -388 to about -50 uV, but at ff_hot 1.05 and 1.15 V
+   left it at about -220 uV and -0.44 dB.
+2. vcm at 0.58 vdd with a four-unit OTA tail: met at tt, ss_cold and sf_cold, with ff_hot at
+   -255 uV and -0.45 dB and fs_hot at -215 uV and -0.26 dB (extracted core). A 3.5 mV tone at
+   fs_hot still gave -0.28 dB.
+3. A leakage-return junction at each OTA input (a 0.42/0.15 um pfet with its terminals tied, well
+   at vdd) nulled V_leak and cut the shift to -30 uV at ff_hot, but left the gain error at
+   -0.48 dB and made the ss_cold operating point land at vref 0.10 V and out 0.05 V. Withdrawn.
+4. A schematic trial of six four-unit segments a chain gave -125 uV and -0.04 dB at ff_hot.
+
+The cause is in the core: about 55 mV of leakage drop across the feedback chain makes the tone
+raise its mean current, and the hot channel and junctions of the first segment conduct more at
+0.1 V a group than at small signal. Both rows stay open with their best figures until the core is
+drawn again with more, shorter segments.
+
 OTA
 ---
 
@@ -48,6 +92,23 @@ NMOS mirror output resistance collapses with width
 
 Self-biased current source
 --------------------------
+
+I_B rose by 25% when cold
+   With 0.5/20 um units P7-P8 ran on the kit's second subthreshold slope, and its voltage in units
+   of phi_t shrank with temperature, so I_B was 25.1, 20.1 and 19.4 pA at 0, 27 and 70 C and fc read
+   3.06 Hz at ff, 1.98 V and 0 C. P7 and P8 are now 2/20 um units, at a few pA per square, and I_B is
+   17.5, 17.1 and 17.4 pA.
+
+A wide PSENSE held a stopped source off at 70 C
+   With PSENSE widened with the rest of the source, its drain junction lifted ``sense`` in a
+   stopped source at fs_hot, the injector stayed off and the block sat at 0.97 pA. PSENSE is a
+   single bias unit again.
+
+Three and four series units in the NMOS bank lost the operating point
+   Longer bank stacks match better, but their pA-level inner nodes made the ss_cold operating point
+   fail at the half and third settings (source stepping failed) and the ac bench carried on,
+   reading a corner of 73 Hz. The bank is two 4/20 um units a device, and the ac bench now refuses a
+   setting whose passband gain is more than 1 dB from the full setting's.
 
 Weak-inversion pair far from ln 9
    At 20 pA a unit the P7-P8 pair gave 3.3 phi_t rather than the ln(1 + 2 S7/S8) = 2.2 phi_t of
@@ -74,6 +135,13 @@ Source restarted by leakage at 70 C
 
 Tools
 -----
+
+The sparse solver took minutes for one operating point
+   With the extracted core, one operating point at ss_cold took about 6 minutes in true gmin
+   stepping with ngspice's default sparse solver, and a whole sign-off run on 2 cores had done only
+   13 ac runs after 23 minutes. KLU gives the same solution in 10 s, so every deck but ``noise``
+   (where KLU breaks .noise) sets ``.option klu``. Skipping the first Newton iterations instead
+   (``noopiter``) was fast but converged to a wrong state, vref at 0.81 V.
 
 pw2dn from the combined library passes no current
    The combined library's ``sky130_fd_pr__model__parasitic__diode_pw2dn`` subcircuit gave zero

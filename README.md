@@ -9,17 +9,21 @@ specific current and tuned in four steps by two static pins.
 ```
  sel1 sel0 --> tune_decode --> t1..t3, t1_b..t3_b
                                     |
- sbcs <--sinks I_B 20 pA-- tune_mirror (PMOS, /1 /2 /3 /4) --sources Ibias--> fvref_ref (P_REF)
-                                                                                  | vref
- inp --|C1|--+-- ota.inp      pr_side: vcm -- 3 x (pr_seg, fvref_fol) -- ota.inp  |
-             +--|C2|-- vcm                                                         |
- inn --|C1|--+-- ota.inn      pr_side: out -- 3 x (pr_seg, fvref_fol) -- ota.inn <-+
+ sbcs <--sinks I_B 17 pA-- tune_mirror (PMOS, /1 /2 /3 /4) --sources Ibias--> vref
+                                                                               |
+                      pr_core (drawn): P_REF at vref, chain p and chain n,     |
+                      each 3 segments of 2 x 7 unit pfets with a follower  <---+
+ inp --|C1|--+-- ota.inp      chain p: vcm -- 3 segments -- ota.inp
+             +--|C2|-- vcm
+ inn --|C1|--+-- ota.inn      chain n: out -- 3 segments -- ota.inn
              +--|C2|-- out
  ib (bench sinks 250 nA) --> ota tail          ota.out = out --> 5 pF (bench)
 ```
 
 The design is explained in `doc/design_note.rst`, the review findings and the runs that cover
-them in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
+them in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`. The
+pseudo-resistor core is drawn by `layout/pr_core.py` (`make layout` writes `build/gds/pr_core.gds`;
+its picture is `doc/plots/pr_core.png`).
 
 ## Ports
 
@@ -27,56 +31,72 @@ them in `doc/design_review.rst`, and the failures met on the way in `doc/failure
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | electrodes, AC-coupled through C1 |
-| vcm | input | fixed reference for the + side, 0.85 V, fed through a source resistance |
+| vcm | input | reference for the + side at 0.58 vdd, fed through a source resistance |
 | out | output | amplified signal around vcm, drives 5 pF |
 | ib | input | the bench sinks 250 nA for the OTA |
 | sel1, sel0 | input | static setting: 00 full, 01 half, 10 third, 11 quarter |
 
+The input range is a 5 mV peak differential signal at 1.8 V and above, and 4 mV peak at 1.62 V.
+
 ## Results
 
-Schematic figures from `signoff run signoff/turtau.toml` (kind models, every block as
-transistors, with the kit's well diodes and estimated wire loads), at the typical corner
-(tt, 1.8 V, 27 C) and the worst of the five corners. Nothing here is extracted from a layout
-or taken from a model.
+Figures from `signoff run signoff/turtau.toml` (kind models) at the typical corner (tt, 1.8 V,
+27 C) and the worst of the five corners. The pseudo-resistor core is simulated as Magic extracts
+it from the drawn layout (capacitance only), with its well diodes from the drawn areas; every other
+block is its schematic with the kit's junctions and estimated wire loads. The sign-off's tables
+call every row "on the schematic", also where the run folders' netlists hold the extracted core.
+Nothing here is taken from a model.
 
 | row of the specification | limit | tt | worst corner |
 |---|---|---|---|
-| (1) high-pass corner, full setting | 0.5 to 4 Hz | 1.60 Hz | 1.42 Hz (ss_cold), 2.27 Hz (ff_hot) |
-| (1) same, 20 mismatch samples at tt | 0.5 to 4 Hz | | 1.20 to 2.22 Hz |
-| (2) full over quarter-setting corner | at least 2.0 | 3.95 | 2.28 (fs_hot) |
-| (3) full-setting corner over 0 to 70 C | at most 3 | 1.48 | 1.58 (ff_hot) |
-| (4) passband gain at 100 Hz | 38.0 to 40.5 dB | 39.56 dB | 39.54 to 39.59 dB |
-| (5) upper -3 dB frequency | at least 1 kHz | 1878 Hz | 1713 Hz (fs_hot) |
-| (6) input-referred noise, 1 Hz to 1 kHz | at most 12 uVrms | 4.99 uVrms | tt only |
+| (1) high-pass corner, full setting | 0.5 to 4 Hz | 1.34 Hz | 1.10 Hz (ss_cold), 2.03 Hz (ff_hot) |
+| (1) same, 20 mismatch samples at tt | 0.5 to 4 Hz | | 0.98 to 1.44 Hz, sigma(ln fc) 0.100 |
+| (1) same, at 0, 27, 50 and 70 C (project rows) | 0.5 to 4 Hz | 1.34 to 1.64 Hz | 1.04 Hz (ss_cold, 27 C), 2.03 Hz (ff_hot, 70 C) |
+| (2) full over quarter-setting corner | at least 2.0 | 3.94 | 2.24 (fs_hot), 2.14 (ss, 1.62 V, 70 C, project row) |
+| (3) full-setting corner over 0 to 70 C | at most 3 | 1.23 | 1.29 (ss_cold) |
+| (4) passband gain at 100 Hz | 38.0 to 40.5 dB | 39.54 dB | 39.52 to 39.58 dB |
+| (5) upper -3 dB frequency | at least 1 kHz | 1859 Hz | 1712 Hz (fs_hot) |
+| (6) input-referred noise, 1 Hz to 1 kHz | at most 12 uVrms | 5.41 uVrms | tt only |
 | (7) supply current | at most 2.0 uA | 1.00 uA | tt only |
-| (7) start-up time | at most 250 ms | 0.010 ms | 0.011 ms (ss_cold) |
-| phase margin | at least 60 deg | 86.9 deg | 86.6 deg (ff_hot) |
-| whole IP, 100 Hz tone in a transient | 38.0 to 40.5 dB | 39.55 dB | 39.54 to 39.60 dB |
-| CMRR at 50 Hz, 20 mismatch samples (stretch) | at least 60 dB | | 76.4 dB (sample 5) |
+| (7) start-up, settled within 10% | at most 250 ms | 63.4 ms | 74.2 ms (fs_hot) |
+| phase margin | at least 60 deg | 87.0 deg | 86.7 deg (ff_hot) |
+| whole IP, 100 Hz tone in a transient | 38.0 to 40.5 dB | 39.55 dB | 39.53 to 39.60 dB |
+| input range: shift of out's mean (project row) | -100 to 100 uV | -73 uV | -256 uV (ff_hot), -216 uV (fs_hot): missed |
+| input range: tone gain against small signal (project row) | within 0.2 dB | 0.00 dB | -0.45 dB (ff_hot), -0.26 dB (fs_hot): missed |
+| CMRR at 50 Hz, 20 mismatch samples (stretch) | at least 60 dB | | 75.4 dB (sample 20) |
 | model agreement, logic and flow rows | | not built yet | |
 
-The tuning steps meet 2, 3 and 4 within 20% at tt, ss_cold and sf_cold, but not at 70 C: at
-fs_hot the full setting's corner is 1.60, 1.98 and 2.28 times the half, third and quarter
+The drawn core passes `signoff run signoff/pr_core.toml` (SIGNOFF PASS): Magic and KLayout DRC
+with no error, LVS matched, capacitance-only extraction (1494 um^2), and one chain's resistance at
+20 pA into vref of 472, 436 and 418 GOhm at tt, ss_cold and ff_hot (extracted, limits 200 to
+1590 GOhm). The planted wrong-well fault fails its LVS.
+
+The tuning steps meet 2, 3 and 4 within 20% at tt and the cold corners, but not at 70 C: at
+fs_hot the full setting's corner is 1.57, 1.95 and 2.24 times the half, third and quarter
 settings' (project stretch rows). Well leakage lowers the resistance of the low settings when hot.
+The input-range rows are missed at the two hot corners for the same reason, and stay open until
+the core is drawn again with more, shorter segments.
 
 The rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+The crossing points off the five corners were run once outside CI (`make crossings`, recorded in
+the design note): every row of the `ac` and `startup` benches holds there.
 
 ## Set-up
 
 Required tools, as installed on the chip machine: `signoff` (the project's sign-off command),
-ngspice 45, the SKY130 kit under `$PDK_ROOT` and Python 3.11. Only a run that ends in
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`.
+ngspice 45, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT` and Python 3.11. Only a
+run that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is
+listed in `signoff/pending`.
 
 ```
 make setup        # installs the Python packages of requirements.txt and any missing apt tools
-make check        # runs the tests (make test) and the whole sign-off (make signoff)
+make check        # runs the tests (make test), draws the core and runs both sign-offs (make signoff)
 ```
 
 `make ac` (or any other bench name) runs one bench at one corner (`CORNER=tt` by default) through
-`signoff sim`. `make cells` regenerates the typed-out cells (`cap_c1`, `pr_chain`, `pr_wells`,
-`pr_side` and `sbcs`), and `make gmid` the gm/ID tables.
-CI runs `.ci/run`, which does the same with an empty HOME.
+`signoff sim`. `make cells` regenerates the typed-out cells (`cap_c1`, `pr_core`, `pr_wells`,
+`pr_block` and `sbcs`), `make layout` draws the core, `make layout-plot` its picture,
+`make crossings` the crossing runs, and `make gmid` the gm/ID tables. CI runs `.ci/run`, which does
+the same with an empty HOME.
 
-A whole `signoff run signoff/turtau.toml` took 764 s (12.7 minutes) of wall time on 8 cores, of
-which 715 s were the specification's benches and 48 s the planted start-up fault.
+@WALLTIME@
