@@ -662,5 +662,5 @@ well under 4 Hz, so the cold rise that the first cut showed (3.06 Hz nominal the
 
 With the - side electrode open (1 GOhm of leakage and 20 pF of lead to vss in place of the skin
 model, ``benches/loop_open.sp``), C1 sees the lead in series and the feedback factor about doubles.
-The loop's unity-gain frequency rises from 1.62 to 3.07 kHz at tt, and the phase margin falls from
-87.0 to 80.6 deg at tt and to 81.0 deg at ff_hot (2.74 kHz), well above 45 deg.
+The loop's unity-gain frequency rises from 1.60 to 3.07 kHz at tt, and the phase margin falls from
+87.0 to 80.6 deg at tt, and from 86.7 to 81.0 deg at ff_hot (1.52 to 2.74 kHz), well above 45 deg.
