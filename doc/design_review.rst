@@ -32,8 +32,8 @@ First review of the plan
      - blocks
      - pfet_01v8_lvt input pair, vcm a fixed bench reference inside the window, the P_REF unit
        count chosen with both ends computed.
-     - every bench prints the OTA input levels and ``nd1_vds_min_v`` at every corner; crossing
-       runs at ss_cold and fs_hot (stage 2)
+     - every bench prints the OTA input levels and ``nd1_vds_min_v`` at every corner; the
+       crossing runs (design note, Crossings)
    * - R3
      - n-well leakage at 70 C (67 fA from a minimal well) gave V_leak of 0.54 V at full and about
        2 V at quarter for N = 10 at fs_hot, pushing the OTA inputs under the followers' floor.
@@ -121,9 +121,8 @@ Second review of the plan
      - Well diodes added above a drawn core cannot reach the chain's internal nodes when
        ``pr_chain`` has only its end ports, and lumping them at the chain ends misplaces the drop.
      - misses hot rows after extraction
-     - every boundary, middle and gate node is a port of ``pr_chain``, and ``pr_wells`` attaches
-       each well's diode to its own node one level up (``pr_side``). The drawn core keeps the
-       same pins (stage 2).
+     - every boundary, middle and gate node is a port of the core (now ``pr_core``), and
+       ``pr_wells`` attaches each well's diode to its own node one level up (``pr_block``).
      - ``ac`` and ``tempco`` at the hot corners, with the extracted core; LVS of ``pr_core`` holds
        every pin, and fault ``well_wrong_node`` shows that a well on the wrong node is caught
    * - S4

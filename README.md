@@ -99,4 +99,7 @@ make check        # runs the tests (make test), draws the core and runs both sig
 `make crossings` the crossing runs, and `make gmid` the gm/ID tables. CI runs `.ci/run`, which does
 the same with an empty HOME.
 
-@WALLTIME@
+A whole `.ci/run` on a fresh clone took 365 s (6.1 minutes) of wall time on 8 cores: 5 s for
+`signoff run signoff/pr_core.toml` and 353 s for `signoff run signoff/turtau.toml`, of which 22 s
+were the planted start-up fault. Every bench but `noise` uses ngspice's KLU solver, which cut one
+operating point at ss_cold from about 6 minutes to 10 s.
