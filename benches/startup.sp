@@ -20,7 +20,7 @@ let isrc_op = @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
 echo "isrc_op = $&isrc_op" > op.txt
 
 * from all nodes at zero, as at power-up
-* 300 ms: the source settles in 10 to 15 ms, and a late one must fail with a figure, not pass unseen
+* 300 ms: the source settles in 60 to 75 ms, and a late one must fail with a figure, not pass unseen
 save @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
 tran 100u 300m uic
 let isrc = @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]

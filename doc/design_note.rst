@@ -584,9 +584,9 @@ vectors that each deck writes.
 
 The start-up time is the time after which the SBCS output current stays within 10% of its
 operating-point value at the same corner. An overshoot counts until it has come back into that
-band, so the injector's kick (about 210 nA at tt, printed as ``isrc_peak_pa``) is not taken for a
-start. The run lasts 300 ms, long enough for the 10 to 15 ms that the source takes and short enough
-that a source settling late fails with a figure. A run that ends outside the band, or whose last
+band, so the injector's kick (131 nA at tt in the sign-off run, printed as ``isrc_peak_pa``) is not
+taken for a start. The run lasts 300 ms, long enough for the 59 to 74 ms that the source takes and
+short enough that a source settling late fails with a figure. A run that ends outside the band, or whose last
 tenth still moves by more than 3%, reports the run's length (300 ms, over the 250 ms limit) with
 ``settled = 0``. A measurement fails outright when the operating-point current is under 5 pA or a
 vector is missing.
