@@ -45,7 +45,7 @@ logic:
 flow:
 	$(PYTHON) flow/run.py
 
-# outside CI: the model's long record at tt, 27 and 70 C, into build/record
+# outside CI: the model's long record at tt, one fit at 27 C run at 27 and 70 C, into build/record
 record:
 	$(PYTHON) model/record.py
 

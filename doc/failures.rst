@@ -224,3 +224,33 @@ Capacitances from single-node injections
    ground at every inner node and one from each middle node to its outer terminals, both kept
    positive and fitted to the transfer admittance from 10 mHz to 30 Hz, and it agrees within 1%
    at every corner.
+
+Model agreement met by construction
+   The bench fitted ratio, slope and the junction current to block runs at the very corner,
+   temperature and settings at which it then compared fc, so ``model_agreement`` could not fail.
+   The ladder knew temperature only through phi_t. The tt fit at 27 C, run at 70 C with that
+   temperature's Ibias, was -11 to -31% off the transistors (full to quarter), and the 70 C fit run
+   at 27 C was +16 to +51% off. The ladder now has the kit's junction laws on the drawn areas (the
+   pfet's p+ diffusions across each group, P_REF's drains and well, and the n-wells), its channel
+   follows Ibias and phi_t, and only ratio, slope and the capacitances are fitted, once at 27 C.
+   fc is judged at 0 and 70 C at tt and at the corner's own temperature elsewhere.
+
+Model operating point at 70 C
+   The first model with the group's inner diffusions found no operating point at 70 C (gmin and
+   source stepping failed, then "timestep too small"), though it ran at 0 and 27 C. OpenVAF
+   refuses ``limexp`` inside the loop over a group's units, and a plain ``exp`` of a forward-biased
+   diffusion overflowed in Newton's first steps. The loop now uses an exponential that continues
+   as a straight line beyond an argument of 40, far outside the operating range.
+
+fA figures in tests passed at any ratio
+   ``pytest.approx`` adds an absolute tolerance of 1e-12 by default, so a comparison of fA
+   currents or pS conductances passed whatever their ratio. The pfet's junction test at 0 C passed
+   this way while the kit's body current was 1.47 times the law's junction current, because the
+   kit adds about 8 aA there whatever the junction's size. Every comparison of such figures now
+   gives ``abs=0``, and the 0 C pfet case uses a ten times larger drain.
+
+Slope factor from a chain
+   The wells alternate along the chain, so a drop lifts the gate drive of one group and lowers that
+   of the next, and the slope factor's first-order effect on the chain cancels. A synthetic ladder
+   with a slope of 1.95 is fitted with 2.05 (ratio within 0.1%), and the two ladders' resistances
+   at 70 C agree within 1%. The fit keeps the slope, and the test holds it to 10%.

@@ -1,10 +1,13 @@
-"""Equations of the pseudo-resistor ladder model and the fits of its parameters to block runs."""
+"""Laws of the pseudo-resistor ladder model in temperature, and the fits of its parameters to block runs."""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
+ZERO_CELSIUS = 273.15
 
 
 class FitError(Exception):
@@ -12,43 +15,235 @@ class FitError(Exception):
 
 
 def thermal_voltage(temp_c):
-    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
+    return BOLTZMANN_OVER_Q * (temp_c + ZERO_CELSIUS)
+
+
+# Kit model cards
+
+def card_values(text, names, where):
+    """Numeric values of a model card's parameters; every bin must agree on each."""
+    values = {}
+    for name in names:
+        found = {float(value) for value in
+                 re.findall(rf"(?<![\w.]){name}\s*=\s*'?([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)'?", text,
+                            re.IGNORECASE)}
+        if len(found) != 1:
+            raise FitError(f"{where}: {len(found)} values of {name}, one needed")
+        values[name] = found.pop()
+    return values
+
+
+def well_card(path):
+    """The n-well diode (ps2nw): ngspice diode, area in um^2 and pj in um as the cells use it."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: missing")
+    text = path.read_text()
+    values = card_values(text, ("js", "jsw", "n", "eg", "xti", "tref"), path.name)
+    # with no ns on the card, the sidewall takes ngspice's default emission coefficient of 1
+    sidewall = card_values(text, ("ns",), path.name)["ns"] if re.search(r"(?<![\w.])ns\s*=", text) else 1.0
+    return {"js_a_per_um2": values["js"], "jsw_a_per_um": values["jsw"], "n": values["n"], "ns": sidewall,
+            "eg_ev": values["eg"], "xti": values["xti"], "tref_c": values["tref"]}
+
+
+def pfet_card(path, device="sky130_fd_pr__pfet_01v8"):
+    """Source and drain junctions of the pfet's BSIM4 cards (diomod 1, tempmod 0, permod 1)."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: missing")
+    match = re.search(rf"^\.subckt\s+{device}\s.*?^\.ends\s+{device}\b", path.read_text(),
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise FitError(f"{path}: no subcircuit {device}")
+    values = card_values(match.group(0), ("jss", "jsws", "njs", "xtis", "tnom", "tempmod", "permod"),
+                         f"{path.name} ({device})")
+    if values["tempmod"] != 0 or values["permod"] != 1:
+        raise FitError(f"{path.name}: tempmod {values['tempmod']:g}, permod {values['permod']:g}; "
+                       "the junction law here is tempmod 0 with the gate edge out of the perimeter")
+    return {"jss_a_per_um2": values["jss"] * 1e-12, "jsws_a_per_um": values["jsws"] * 1e-6,
+            "njs": values["njs"], "xtis": values["xtis"], "tnom_c": values["tnom"]}
+
+
+# Junction laws
+
+def silicon_bandgap(temp_k):
+    """BSIM4's band gap (eV), which the kit's MOS cards leave at its default constants."""
+    return 1.16 - 7.02e-4 * temp_k ** 2 / (temp_k + 1108.0)
+
+
+def pfet_junction_scale(card, temp_c):
+    """Saturation current at temp_c over that at the card's tnom."""
+    temp, nominal = temp_c + ZERO_CELSIUS, card["tnom_c"] + ZERO_CELSIUS
+    exponent = (silicon_bandgap(nominal) / thermal_voltage(card["tnom_c"])
+                - silicon_bandgap(temp) / thermal_voltage(temp_c) + card["xtis"] * math.log(temp / nominal))
+    return math.exp(exponent / card["njs"])
+
+
+def pfet_saturation(card, temp_c, area_um2, perimeter_um):
+    """A p+ diffusion's saturation current to its n-well; the perimeter excludes the gate edge."""
+    return (card["jss_a_per_um2"] * area_um2 + card["jsws_a_per_um"] * perimeter_um) * \
+        pfet_junction_scale(card, temp_c)
+
+
+def well_scale(card, temp_c, emission):
+    temp, reference = temp_c + ZERO_CELSIUS, card["tref_c"] + ZERO_CELSIUS
+    return math.exp((temp / reference - 1) * card["eg_ev"] / (emission * thermal_voltage(temp_c))) * \
+        (temp / reference) ** (card["xti"] / emission)
+
+
+def well_current(card, temp_c, area_um2, perimeter_um, reverse=math.inf):
+    """Current from an n-well into the substrate at a reverse bias (V); bottom and sidewall have
+    their own emission coefficients."""
+    phi_t = thermal_voltage(temp_c)
+    bottom = card["js_a_per_um2"] * area_um2 * well_scale(card, temp_c, card["n"])
+    side = card["jsw_a_per_um"] * perimeter_um * well_scale(card, temp_c, card["ns"])
+    return bottom * (1 - math.exp(-reverse / (card["n"] * phi_t))) + \
+        side * (1 - math.exp(-reverse / (card["ns"] * phi_t)))
+
+
+# Drawn geometry
+
+def netlist_devices(path, pattern):
+    """Instance lines of a cell netlist whose name matches pattern, with their key=value fields."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: missing")
+    devices = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or not re.fullmatch(pattern, fields[0], re.IGNORECASE):
+            continue
+        nodes = [field for field in fields[1:] if "=" not in field]
+        values = {}
+        for field in fields[1:]:
+            if "=" in field:
+                name, text = field.split("=", 1)
+                try:
+                    values[name.lower()] = float(text)
+                except ValueError:
+                    raise FitError(f"{path.name}: {fields[0]} has {field}") from None
+        devices.append({"name": fields[0], "nodes": nodes, **values})
+    return devices
+
+
+def drawn_geometry(cells):
+    """Diffusions of one group, the chain's wells and P_REF's leaking parts, from the typed-out cells."""
+    cells = Path(cells)
+    units = netlist_devices(cells / "pr_core.spice", r"XP1A\d+")
+    if not units:
+        raise FitError("pr_core.spice has no group XP1A")
+    for unit in units:
+        for name in ("w", "ad", "as", "pd", "ps"):
+            if name not in unit:
+                raise FitError(f"pr_core.spice: {unit['name']} has no {name}")
+    units.sort(key=lambda unit: int(re.search(r"\d+$", unit["name"]).group(0)))
+    width = units[0]["w"]
+
+    # an inner node holds a drain and the next unit's source; the perimeters lose the gate edge
+    inner = [(units[k]["ad"] + units[k + 1]["as"], units[k]["pd"] + units[k + 1]["ps"] - 2 * width)
+             for k in range(len(units) - 1)]
+    if inner and any(abs(node[0] - inner[0][0]) > 1e-9 or abs(node[1] - inner[0][1]) > 1e-9 for node in inner):
+        raise FitError("pr_core.spice: the group's inner diffusions differ, the ladder assumes one size")
+    geometry = {"units": len(units),
+                "inner_area_um2": inner[0][0] if inner else 0.0,
+                "inner_perimeter_um": inner[0][1] if inner else 0.0,
+                "end_area_um2": units[-1]["ad"], "end_perimeter_um": units[-1]["pd"] - width}
+
+    wells = netlist_devices(cells / "pr_wells.spice", r"Dnw\d+")
+    wells.sort(key=lambda well: int(well["name"][3:]))
+    if len(wells) < 2 or any("area" not in well or "pj" not in well for well in wells):
+        raise FitError("pr_wells.spice: no n-well diodes with area and pj")
+    geometry["wells"] = [(well["area"], well["pj"]) for well in wells]
+
+    reference = netlist_devices(cells / "pr_core.spice", r"XREF\d+")
+    if not reference:
+        raise FitError("pr_core.spice has no P_REF units")
+    # P_REF's drains sit at vss under its well at vref
+    geometry["ref_drain_area_um2"] = sum(unit["ad"] for unit in reference)
+    geometry["ref_drain_perimeter_um"] = sum(unit["pd"] - unit["w"] for unit in reference)
+    well = netlist_devices(cells / "pr_block.spice", r"Dw_ref")
+    if len(well) != 1 or "area" not in well[0] or "pj" not in well[0]:
+        raise FitError("pr_block.spice: no single Dw_ref with area and pj")
+    geometry["ref_well_area_um2"], geometry["ref_well_perimeter_um"] = well[0]["area"], well[0]["pj"]
+    return geometry
+
+
+class Laws:
+    """The kit's junction laws on the drawn geometry of one chain."""
+
+    def __init__(self, well, pfet, geometry):
+        self.well, self.pfet, self.geometry = well, pfet, geometry
+
+    @property
+    def sections(self):
+        return len(self.geometry["wells"]) - 1
+
+    def junctions(self, temp_c):
+        """(fraction, saturation current) of every p+ diffusion in a group, by its place between
+        the outer terminal (0) and m (1)."""
+        geometry = self.geometry
+        units = geometry["units"]
+        inner = pfet_saturation(self.pfet, temp_c, geometry["inner_area_um2"], geometry["inner_perimeter_um"])
+        end = pfet_saturation(self.pfet, temp_c, geometry["end_area_um2"], geometry["end_perimeter_um"])
+        return [(k / units, inner) for k in range(1, units)] + [(1.0, end)]
+
+    def leak(self, temp_c):
+        """Saturated n-well leakage of every chain node, wells at the even nodes."""
+        leak = np.zeros(2 * self.sections + 1)
+        for index, (area, perimeter) in enumerate(self.geometry["wells"]):
+            leak[2 * index] = well_current(self.well, temp_c, area, perimeter)
+        return leak
+
+    def reference_leak(self, temp_c):
+        """Part of Ibias that leaves P_REF through its well and drains rather than its channel."""
+        geometry = self.geometry
+        return well_current(self.well, temp_c, geometry["ref_well_area_um2"], geometry["ref_well_perimeter_um"]) \
+            + pfet_saturation(self.pfet, temp_c, geometry["ref_drain_area_um2"], geometry["ref_drain_perimeter_um"])
+
+    def chain(self, temp_c, ratio, slope):
+        return Chain(2 * self.sections, ratio, slope, thermal_voltage(temp_c), self.junctions(temp_c),
+                     self.pfet["njs"], self.leak(temp_c), self.reference_leak(temp_c))
 
 
 # One group
 
-def group_current(drop, ibias, ratio, slope, junction, phi_t):
-    """Current from a group's outer terminal to its inner node for a drop outer minus inner, as in
-    model/pr_section.va: the channel at gate m - vref in weak inversion, with the group's p+
-    junctions to its own well in parallel."""
-    forward = ratio * ibias * math.exp(drop / (slope * phi_t)) + junction
-    return forward * (1.0 - math.exp(-drop / phi_t))
+def group_current(drop, channel, slope, phi_t, junctions=(), emission=1.0):
+    """Current from a group's outer terminal, which holds its well, to m for a drop outer minus m,
+    as in model/pr_section.va. The channel conducts `channel` at zero drop and its gate drive grows
+    with the drop. A diffusion at fraction f of the group sees f of the drop and passes f of its
+    current on to the terminals."""
+    current = channel * math.exp(drop / (slope * phi_t)) * (1.0 - math.exp(-drop / phi_t))
+    for fraction, saturation in junctions:
+        current += fraction * saturation * (1.0 - math.exp(-fraction * drop / (emission * phi_t)))
+    return current
 
 
-def group_conductance(drop, ibias, ratio, slope, junction, phi_t):
+def group_conductance(drop, channel, slope, phi_t, junctions=(), emission=1.0):
     """Small-signal conductance of a group at a drop, the derivative of group_current."""
-    channel = ratio * ibias * math.exp(drop / (slope * phi_t))
+    gate = channel * math.exp(drop / (slope * phi_t))
     reverse = math.exp(-drop / phi_t)
-    return (channel * (1.0 - reverse) / slope + (channel + junction) * reverse) / phi_t
+    value = (gate * (1.0 - reverse) / slope + gate * reverse) / phi_t
+    for fraction, saturation in junctions:
+        value += fraction ** 2 * saturation * math.exp(-fraction * drop / (emission * phi_t)) / (emission * phi_t)
+    return value
 
 
-def group_drop(current, ibias, ratio, slope, junction, phi_t, limit=1.5):
+def group_drop(current, channel, slope, phi_t, junctions=(), emission=1.0, limit=1.5):
     """Drop that carries current through a group, by Newton's method inside a bisection bracket;
     the current rises monotonically with the drop."""
+    arguments = (channel, slope, phi_t, junctions, emission)
     low, high = -limit, limit
-    if not (group_current(low, ibias, ratio, slope, junction, phi_t) <= current
-            <= group_current(high, ibias, ratio, slope, junction, phi_t)):
+    if not group_current(low, *arguments) <= current <= group_current(high, *arguments):
         raise FitError(f"a current of {current:.3g} A needs more than {limit} V across one group")
-    drop = current / group_conductance(0.0, ibias, ratio, slope, junction, phi_t)
+    drop = current / group_conductance(0.0, *arguments)
     drop = min(max(drop, low), high)
     for _ in range(100):
-        error = group_current(drop, ibias, ratio, slope, junction, phi_t) - current
+        error = group_current(drop, *arguments) - current
         if error < 0:
             low = drop
         else:
             high = drop
-        step = error / group_conductance(drop, ibias, ratio, slope, junction, phi_t)
-        candidate = drop - step
+        candidate = drop - error / group_conductance(drop, *arguments)
         if not low < candidate < high:
             candidate = 0.5 * (low + high)
         if abs(candidate - drop) < 1e-13:
@@ -61,22 +256,34 @@ def group_drop(current, ibias, ratio, slope, junction, phi_t, limit=1.5):
 
 class Chain:
     """A chain of 2N groups from node 0 (end a) to node 2N (end b), alternately wells at the upper
-    and lower node; leak[j] leaves node j (j = 1 .. 2N) for the substrate."""
+    and lower node. leak[j] leaves node j for the substrate. The channel takes ratio times P_REF's
+    channel current, which is Ibias less reference_leak."""
 
-    def __init__(self, groups, ratio, slope, junction, phi_t, leak=None):
+    def __init__(self, groups, ratio, slope, phi_t, junctions=(), emission=1.0, leak=None, reference_leak=0.0):
         if groups < 2 or groups % 2:
             raise FitError(f"a chain has an even number of groups, not {groups}")
         self.groups = groups
-        self.ratio, self.slope, self.junction, self.phi_t = ratio, slope, junction, phi_t
+        self.ratio, self.slope, self.phi_t = ratio, slope, phi_t
+        self.junctions, self.emission = list(junctions), emission
         self.leak = np.zeros(groups + 1) if leak is None else np.asarray(leak, dtype=float)
         if self.leak.shape != (groups + 1,):
             raise FitError(f"{groups + 1} leakage currents needed (nodes 0 to {groups}), got {self.leak.shape}")
+        self.reference_leak = reference_leak
+
+    def channel(self, ibias):
+        reference = ibias - self.reference_leak
+        if not reference > 0:
+            raise FitError(f"Ibias {ibias:.3g} A is under P_REF's own leakage {self.reference_leak:.3g} A")
+        return self.ratio * reference
+
+    def _arguments(self, ibias):
+        return self.channel(ibias), self.slope, self.phi_t, self.junctions, self.emission
 
     def _drop(self, index, current, ibias):
         # group index runs from node index to index + 1; even groups hold their well at the upper node
         if index % 2 == 0:
-            return group_drop(current, ibias, self.ratio, self.slope, self.junction, self.phi_t)
-        return -group_drop(-current, ibias, self.ratio, self.slope, self.junction, self.phi_t)
+            return group_drop(current, *self._arguments(ibias))
+        return -group_drop(-current, *self._arguments(ibias))
 
     def voltages(self, end_current, ibias, v_b):
         """Node voltages for a current end_current flowing out of the chain at end b held at v_b;
@@ -117,7 +324,7 @@ class Chain:
         for index in range(self.groups):
             drop = nodes[index] - nodes[index + 1]
             outer_drop = drop if index % 2 == 0 else -drop
-            values.append(group_conductance(outer_drop, ibias, self.ratio, self.slope, self.junction, self.phi_t))
+            values.append(group_conductance(outer_drop, *self._arguments(ibias)))
         return np.array(values)
 
     def resistance(self, v_a, ibias):
@@ -166,28 +373,29 @@ def nelder_mead(function, start, scale, iterations=400, tolerance=1e-10):
     return points[best], values[best]
 
 
-def fit_chain(groups, phi_t, leak, settings, large):
-    """ratio, slope and junction of one chain from its block run.
+def fit_chain(laws, temp_c, settings, large):
+    """ratio and slope of one chain from its block run at temp_c; the junctions and wells follow
+    the kit's laws and are not fitted.
 
     settings: one (ibias, v_a, resistance) a setting, the small-signal resistance measured with
     end b floating on its leakage. large: (ibias, v_a, v_b, current) with a large drop held across
     the chain, which sets the slope factor."""
     if len(settings) < 2:
         raise FitError("the chain fit needs at least two settings")
-    for ibias, _, resistance in settings:
-        if not (ibias > 0 and resistance > 0):
-            raise FitError(f"a setting has Ibias {ibias:.3g} A and resistance {resistance:.3g} Ohm")
+    for ibias, v_a, resistance in settings:
+        if not (ibias > 0 and resistance > 0 and math.isfinite(v_a)):
+            raise FitError(f"a setting has Ibias {ibias:.3g} A, v_a {v_a:.3g} V and resistance {resistance:.3g} Ohm")
+    ibias, v_a, v_b, current = large
+    if not (ibias > 0 and current > 0 and math.isfinite(v_a) and math.isfinite(v_b)):
+        raise FitError(f"the large drop has Ibias {ibias:.3g} A and current {current:.3g} A")
 
-    # start from zero drop: each group conducts (ratio Ibias + junction) / phi_t
-    conductance = np.array([groups / resistance for _, _, resistance in settings])
-    currents = np.array([ibias for ibias, _, _ in settings])
-    slope0, intercept0 = np.polyfit(currents, conductance * phi_t, 1)
-    ratio0 = max(slope0, 1e-4)
-    junction0 = max(intercept0, ratio0 * currents.min() * 1e-3)
+    # start from zero drop, where a group conducts ratio Ibias / phi_t
+    groups = 2 * laws.sections
+    phi_t = thermal_voltage(temp_c)
+    ratio0 = float(np.mean([groups * phi_t / (resistance * ibias) for ibias, _, resistance in settings]))
 
     def model(params):
-        ratio, slope, junction = math.exp(params[0]), 1.0 + math.exp(params[1]), math.exp(params[2])
-        return Chain(groups, ratio, slope, junction, phi_t, leak)
+        return laws.chain(temp_c, math.exp(params[0]), 1.0 + math.exp(params[1]))
 
     def error(params):
         try:
@@ -201,13 +409,12 @@ def fit_chain(groups, phi_t, leak, settings, large):
         except (FitError, ValueError, OverflowError, ZeroDivisionError):
             return 1e9
 
-    start = [math.log(ratio0), math.log(0.3), math.log(junction0)]
-    best, value = nelder_mead(error, start, [0.2, 0.5, 2.0])
-    best, value = nelder_mead(error, best, [0.05, 0.1, 0.5])
+    best, value = nelder_mead(error, [math.log(ratio0), math.log(0.5)], [0.2, 0.5])
+    best, value = nelder_mead(error, best, [0.05, 0.1])
     if value >= 1e9:
         raise FitError("the chain model has no solution at the measured operating points")
     chain = model(best)
-    return {"ratio": chain.ratio, "slope": chain.slope, "junction": chain.junction, "residual": value}
+    return {"ratio": chain.ratio, "slope": chain.slope, "residual": value}
 
 
 # Capacitances

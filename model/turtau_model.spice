@@ -1,6 +1,7 @@
 * turtau behavioural amplifier: the two pseudo-resistor ladders, C1 and C2, and the OTA as a transconductor
 * The model cards (section_p1 .. section_n6, ota_fit) and the capacitances come from the model bench's
-* block runs at the same corner (params.spice in its run folder). bias carries Ibias in pA as a voltage.
+* block runs at 27 C and the kit's junction laws (params.spice in its run folder). bias carries Ibias
+* in pA as a voltage, and the simulator's temperature sets the junctions and the thermal voltage.
 .subckt turtau_model vss inp inn vcm out bias
 
 * chain p from vcm to the + input, chain n from out to the - input

@@ -14,93 +14,201 @@ import measure  # noqa: E402
 
 PHI_T = fit.thermal_voltage(27.0)
 IBIAS = 17e-12
+CHANNEL = 0.02 * IBIAS
+JUNCTIONS = [(1 / 3, 0.3e-15), (2 / 3, 0.3e-15), (1.0, 0.7e-15)]
+EMISSION = 1.36
+CASES = ROOT / "tests" / "cases"
+
+WELL_CARD = {"js_a_per_um2": 4.21e-18, "jsw_a_per_um": 4.94e-18, "n": 1.0791, "ns": 1.0, "eg_ev": 1.17,
+             "xti": 5.2, "tref_c": 30.0}
+PFET_CARD = {"jss_a_per_um2": 2.1483e-17, "jsws_a_per_um": 8.04e-16, "njs": 1.3632, "xtis": 5.2, "tnom_c": 30.0}
+GEOMETRY = {"units": 3, "inner_area_um2": 0.0882, "inner_perimeter_um": 0.42, "end_area_um2": 0.1218,
+            "end_perimeter_um": 1.0, "wells": [(5.59, 15.0)] + [(11.12, 16.66)] * 5 + [(5.59, 15.0)],
+            "ref_drain_area_um2": 0.4872, "ref_drain_perimeter_um": 2.32, "ref_well_area_um2": 13.84,
+            "ref_well_perimeter_um": 34.64}
 
 
 # One group
 
 def test_thermal_voltage_at_27c():
-    assert fit.thermal_voltage(27.0) == pytest.approx(0.025865, rel=1e-4)
+    assert fit.thermal_voltage(27.0) == pytest.approx(0.025865, rel=1e-4, abs=0)
 
 
-def test_group_conductance_at_zero_drop_is_ratio_ibias_over_phi_t():
-    value = fit.group_conductance(0.0, IBIAS, 0.02, 1.3, 1e-15, PHI_T)
-    assert value == pytest.approx((0.02 * IBIAS + 1e-15) / PHI_T, rel=1e-12)
+def test_group_conductance_at_zero_drop():
+    value = fit.group_conductance(0.0, CHANNEL, 1.3, PHI_T, JUNCTIONS, EMISSION)
+    junction = sum(fraction ** 2 * saturation for fraction, saturation in JUNCTIONS) / (EMISSION * PHI_T)
+    assert value == pytest.approx(CHANNEL / PHI_T + junction, rel=1e-12, abs=0)
 
 
 def test_group_conductance_is_the_current_derivative():
     for drop in (-0.2, -0.01, 0.0, 0.03, 0.15):
         step = 1e-7
-        numeric = (fit.group_current(drop + step, IBIAS, 0.02, 1.3, 1e-15, PHI_T)
-                   - fit.group_current(drop - step, IBIAS, 0.02, 1.3, 1e-15, PHI_T)) / (2 * step)
-        assert fit.group_conductance(drop, IBIAS, 0.02, 1.3, 1e-15, PHI_T) == pytest.approx(numeric, rel=1e-5)
+        numeric = (fit.group_current(drop + step, CHANNEL, 1.3, PHI_T, JUNCTIONS, EMISSION)
+                   - fit.group_current(drop - step, CHANNEL, 1.3, PHI_T, JUNCTIONS, EMISSION)) / (2 * step)
+        assert fit.group_conductance(drop, CHANNEL, 1.3, PHI_T, JUNCTIONS, EMISSION) == pytest.approx(numeric, rel=1e-5, abs=0)
 
 
-def test_group_current_is_odd_only_without_slope_term():
+def test_group_current_forward_drop_conducts_more():
     # the drop lifts the group's own gate drive, so a forward drop conducts more than a reverse one
-    forward = fit.group_current(0.1, IBIAS, 0.02, 1.3, 0.0, PHI_T)
-    reverse = fit.group_current(-0.1, IBIAS, 0.02, 1.3, 0.0, PHI_T)
+    forward = fit.group_current(0.1, CHANNEL, 1.3, PHI_T)
+    reverse = fit.group_current(-0.1, CHANNEL, 1.3, PHI_T)
     assert forward > 0 > reverse
     assert forward > -reverse
 
 
+def test_junctions_saturate_at_a_large_reverse_drop():
+    # 1 V: every diffusion is reverse biased and passes its share of its saturation current
+    current = fit.group_current(1.0, 0.0, 1.3, PHI_T, JUNCTIONS, EMISSION)
+    assert current == pytest.approx(0.3e-15 / 3 + 0.3e-15 * 2 / 3 + 0.7e-15, rel=1e-4, abs=0)
+
+
 def test_group_drop_inverts_group_current():
     for drop in (-0.3, -0.05, 0.0, 0.02, 0.25):
-        current = fit.group_current(drop, IBIAS, 0.02, 1.3, 1e-15, PHI_T)
-        assert fit.group_drop(current, IBIAS, 0.02, 1.3, 1e-15, PHI_T) == pytest.approx(drop, abs=1e-9)
+        current = fit.group_current(drop, CHANNEL, 1.3, PHI_T, JUNCTIONS, EMISSION)
+        assert fit.group_drop(current, CHANNEL, 1.3, PHI_T, JUNCTIONS, EMISSION) == pytest.approx(drop, abs=1e-9)
 
 
 def test_group_drop_out_of_range_fails():
     with pytest.raises(fit.FitError):
-        fit.group_drop(1e8, IBIAS, 0.02, 1.3, 0.0, PHI_T)
+        fit.group_drop(1e8, CHANNEL, 1.3, PHI_T)
+
+
+# Junction laws by hand
+
+def test_well_current_at_its_reference_temperature_is_the_card():
+    value = fit.well_current(WELL_CARD, 30.0, 184.0, 62.0)
+    assert value == pytest.approx(4.21e-18 * 184 + 4.94e-18 * 62, rel=1e-12, abs=0)
+
+
+def test_well_sidewall_rises_faster_than_bottom():
+    # the sidewall's emission coefficient is 1 against the bottom's 1.0791
+    bottom = fit.well_current(WELL_CARD, 70.0, 100.0, 0.0) / fit.well_current(WELL_CARD, 30.0, 100.0, 0.0)
+    side = fit.well_current(WELL_CARD, 70.0, 0.0, 100.0) / fit.well_current(WELL_CARD, 30.0, 0.0, 100.0)
+    assert bottom == pytest.approx(229.3, rel=0.01, abs=0)
+    assert side == pytest.approx(352.5, rel=0.01, abs=0)
+
+
+def test_pfet_junction_scale():
+    assert fit.pfet_junction_scale(PFET_CARD, 30.0) == pytest.approx(1.0, rel=1e-12, abs=0)
+    assert fit.pfet_junction_scale(PFET_CARD, 70.0) == pytest.approx(81.4, rel=0.01, abs=0)
+    assert fit.pfet_junction_scale(PFET_CARD, 0.0) < 0.05
+
+
+def test_laws_put_the_wells_on_even_nodes():
+    laws = fit.Laws(WELL_CARD, PFET_CARD, GEOMETRY)
+    leak = laws.leak(70.0)
+    assert list(leak[1::2]) == [0.0] * 6
+    assert leak[2] == pytest.approx(fit.well_current(WELL_CARD, 70.0, 11.12, 16.66), rel=1e-12, abs=0)
+    assert leak[0] == pytest.approx(fit.well_current(WELL_CARD, 70.0, 5.59, 15.0), rel=1e-12, abs=0)
+    fractions = [fraction for fraction, _ in laws.junctions(70.0)]
+    assert fractions == pytest.approx([1 / 3, 2 / 3, 1.0])
+
+
+def test_drawn_geometry_of_the_cells():
+    geometry = fit.drawn_geometry(ROOT / "cells")
+    assert geometry["units"] == 3
+    assert geometry["end_perimeter_um"] > 0 and geometry["inner_perimeter_um"] > 0
+    assert len(geometry["wells"]) == bench.MODEL_SECTIONS + 1
+
+
+def test_drawn_geometry_fails_without_the_cells(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.drawn_geometry(tmp_path)
+
+
+def test_card_values_need_one_value_each():
+    assert fit.card_values("+ js = 4.21e-018 ; A\n+ jsw = 4.94e-018", ("js", "jsw"), "card") == \
+        {"js": 4.21e-18, "jsw": 4.94e-18}
+    with pytest.raises(fit.FitError):
+        fit.card_values("+ js = 4.21e-018\n+ js = 5e-018", ("js",), "card")
+    with pytest.raises(fit.FitError):
+        fit.card_values("+ jsw = 4.94e-018", ("js",), "card")
+
+
+def test_well_card_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.well_card(tmp_path / "nokit_ps2nw.model.spice")
+
+
+def test_pfet_card_fails_on_a_garbled_card():
+    with pytest.raises(fit.FitError):
+        fit.pfet_card(CASES / "model_pfet_garbled.spice")
 
 
 # The chain
 
 def test_chain_resistance_without_leakage():
-    chain = fit.Chain(6, 0.02, 1.3, 2e-15, PHI_T)
+    chain = fit.Chain(6, 0.02, 1.3, PHI_T, [(1.0, 2e-15)], 1.0)
     expected = 6 * PHI_T / (0.02 * IBIAS + 2e-15)
-    assert chain.resistance(1.0, IBIAS) == pytest.approx(expected, rel=1e-9)
+    assert chain.resistance(1.0, IBIAS) == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_reference_leakage_comes_off_the_channel():
+    chain = fit.Chain(6, 0.02, 1.3, PHI_T, reference_leak=1e-12)
+    expected = 6 * PHI_T / (0.02 * (IBIAS - 1e-12))
+    assert chain.resistance(1.0, IBIAS) == pytest.approx(expected, rel=1e-9, abs=0)
+    with pytest.raises(fit.FitError):
+        chain.resistance(1.0, 0.5e-12)
 
 
 def test_chain_end_current_matches_resistance_for_a_small_drop():
-    chain = fit.Chain(6, 0.02, 1.3, 0.0, PHI_T)
+    chain = fit.Chain(6, 0.02, 1.3, PHI_T)
     current = chain.end_current(1.0 + 1e-4, 1.0, IBIAS)
-    assert current == pytest.approx(1e-4 / chain.resistance(1.0, IBIAS), rel=1e-3)
+    assert current == pytest.approx(1e-4 / chain.resistance(1.0, IBIAS), rel=1e-3, abs=0)
 
 
 def test_leakage_lowers_the_floating_end():
     leak = [0, 0, 1e-15, 0, 1e-15, 0, 1e-15]
-    chain = fit.Chain(6, 0.02, 1.3, 0.0, PHI_T, leak)
+    chain = fit.Chain(6, 0.02, 1.3, PHI_T, leak=leak)
     group = PHI_T / (0.02 * IBIAS)
     # the groups carry 3, 3, 2, 2, 1 and 1 fA from a to b
     expected = group * (3 + 3 + 2 + 2 + 1 + 1) * 1e-15
-    assert 1.0 - chain.floating_end(1.0, IBIAS) == pytest.approx(expected, rel=0.02)
+    assert 1.0 - chain.floating_end(1.0, IBIAS) == pytest.approx(expected, rel=0.02, abs=0)
 
 
 def test_chain_needs_an_even_group_count_and_full_leakage():
     with pytest.raises(fit.FitError):
-        fit.Chain(5, 0.02, 1.3, 0.0, PHI_T)
+        fit.Chain(5, 0.02, 1.3, PHI_T)
     with pytest.raises(fit.FitError):
-        fit.Chain(6, 0.02, 1.3, 0.0, PHI_T, [0, 0, 0])
+        fit.Chain(6, 0.02, 1.3, PHI_T, leak=[0, 0, 0])
+
+
+# The fit: a synthetic ladder of known parameters at 27 C
+
+def synthetic_block(laws, ratio, slope, temp=27.0, v_a=1.04):
+    truth = laws.chain(temp, ratio, slope)
+    currents = (17.2e-12, 8.6e-12, 5.75e-12, 4.3e-12)
+    settings = [(current, v_a, truth.resistance(v_a, current)) for current in currents]
+    v_b = truth.floating_end(v_a, currents[0])
+    large = (currents[0], v_a + 0.1, v_b, truth.end_current(v_a + 0.1, v_b, currents[0]))
+    return settings, large
 
 
 def test_fit_chain_recovers_known_parameters():
-    leak = [0, 0, 5e-14, 0, 5e-14, 0, 4e-14]
-    truth = fit.Chain(6, 0.017, 1.42, 8e-14, fit.thermal_voltage(70.0), leak)
-    settings = [(current, 1.1, truth.resistance(1.1, current)) for current in (19.5e-12, 9.7e-12, 6.5e-12, 4.9e-12)]
-    v_b = truth.floating_end(1.1, 19.5e-12)
-    large = (19.5e-12, 1.2, v_b, truth.end_current(1.2, v_b, 19.5e-12))
-    result = fit.fit_chain(6, fit.thermal_voltage(70.0), leak, settings, large)
-    assert result["ratio"] == pytest.approx(0.017, rel=0.01)
-    assert result["slope"] == pytest.approx(1.42, rel=0.01)
-    assert result["junction"] == pytest.approx(8e-14, rel=0.05)
+    laws = fit.Laws(WELL_CARD, PFET_CARD, GEOMETRY)
+    settings, large = synthetic_block(laws, 0.039, 1.95)
+    result = fit.fit_chain(laws, 27.0, settings, large)
+    assert result["ratio"] == pytest.approx(0.039, rel=0.01, abs=0)
+    # the wells alternate along the chain, so a drop's first-order effect on the gate drive cancels
+    # and the chain pins the slope only loosely
+    assert result["slope"] == pytest.approx(1.95, rel=0.1, abs=0)
+
+    # the fitted ladder then follows the truth at 70 C, where the junctions are 40 times larger
+    truth, fitted = laws.chain(70.0, 0.039, 1.95), laws.chain(70.0, result["ratio"], result["slope"])
+    for current in (17.2e-12, 4.3e-12):
+        assert fitted.resistance(1.04, current) == pytest.approx(truth.resistance(1.04, current), rel=0.01, abs=0)
+        assert fitted.floating_end(1.04, current) == pytest.approx(truth.floating_end(1.04, current), abs=1e-3)
 
 
 def test_fit_chain_rejects_bad_settings():
+    laws = fit.Laws(WELL_CARD, PFET_CARD, GEOMETRY)
+    settings, large = synthetic_block(laws, 0.039, 1.95)
     with pytest.raises(fit.FitError):
-        fit.fit_chain(6, PHI_T, None, [(IBIAS, 1.0, 5e11)], (IBIAS, 1.1, 1.0, 1e-13))
+        fit.fit_chain(laws, 27.0, settings[:1], large)
     with pytest.raises(fit.FitError):
-        fit.fit_chain(6, PHI_T, None, [(IBIAS, 1.0, 5e11), (IBIAS / 4, 1.0, -2e12)], (IBIAS, 1.1, 1.0, 1e-13))
+        fit.fit_chain(laws, 27.0, settings[:1] + [(4.3e-12, 1.04, -2e12)], large)
+    with pytest.raises(fit.FitError):
+        fit.fit_chain(laws, 27.0, settings, (17.2e-12, 1.14, float("nan"), 1e-13))
 
 
 # Capacitances
@@ -112,7 +220,7 @@ def test_ladder_admittance_of_one_section():
     result = fit.ladder_admittance(conductances, {"c_node": capacitance, "c_junction": 0.0}, frequencies)
     for frequency, value in zip(frequencies, result):
         s = 2j * math.pi * frequency
-        assert value == pytest.approx(2e-12 * 3e-12 / (5e-12 + s * capacitance), rel=1e-9)
+        assert value == pytest.approx(2e-12 * 3e-12 / (5e-12 + s * capacitance), rel=1e-9, abs=0)
 
 
 def test_ladder_admittance_junction_capacitance_couples_the_ends():
@@ -127,8 +235,8 @@ def test_fit_capacitances_recovers_known_values():
     truth = {"c_node": 9e-15, "c_junction": 17e-15}
     measured = fit.ladder_admittance(conductances, truth, frequencies)
     values, residual = fit.fit_capacitances(conductances, frequencies, measured)
-    assert values["c_node"] == pytest.approx(9e-15, rel=0.02)
-    assert values["c_junction"] == pytest.approx(17e-15, rel=0.02)
+    assert values["c_node"] == pytest.approx(9e-15, rel=0.02, abs=0)
+    assert values["c_junction"] == pytest.approx(17e-15, rel=0.02, abs=0)
     assert residual < 1e-6
 
 
@@ -209,3 +317,67 @@ def test_require_running_fails_on_the_stopped_source():
     for stopped in (0.8, 0.0, -0.1, float("nan")):
         with pytest.raises(bench.BenchError, match="zero-current state"):
             bench.require_running("Ibias", stopped)
+
+
+# Block-run values
+
+def test_read_chain_values_of_a_good_run():
+    values = bench.read_chain_values(CASES / "model_chain_good.txt")
+    assert values["quarter_g_n"] == pytest.approx(5.419e-13, rel=1e-9, abs=0)
+    assert values["full_ibias"] > values["quarter_ibias"]
+
+
+@pytest.mark.parametrize("name", ["model_chain_missing.txt", "model_chain_garbled.txt", "no_such_run.txt"])
+def test_read_chain_values_fails_on_a_missing_or_garbled_value(name):
+    with pytest.raises(measure.MeasureError):
+        bench.read_chain_values(CASES / name)
+
+
+def test_read_chain_values_fails_at_the_wrong_temperature():
+    with pytest.raises(bench.BenchError, match="70 C, not 27 C"):
+        bench.read_chain_values(CASES / "model_chain_hot.txt")
+
+
+def test_read_bias_values_by_temperature():
+    values = bench.read_bias_values(CASES / "model_bias_good.txt", (0.0, 70.0))
+    assert values[0.0]["full"] == pytest.approx(16.801e-12, rel=1e-9, abs=0)
+    assert values[70.0]["quarter"] == pytest.approx(4.5502e-12, rel=1e-9, abs=0)
+
+
+def test_read_bias_values_failures():
+    with pytest.raises(bench.BenchError, match="not 70 C"):
+        bench.read_bias_values(CASES / "model_bias_wrong_temperature.txt", (0.0, 70.0))
+    with pytest.raises(bench.BenchError, match="zero-current state"):
+        bench.read_bias_values(CASES / "model_bias_stopped.txt", (0.0, 70.0))
+    with pytest.raises(measure.MeasureError):
+        bench.read_bias_values(CASES / "model_bias_garbled.txt", (0.0, 70.0))
+    with pytest.raises(measure.MeasureError):
+        bench.read_bias_values(CASES / "model_bias_good.txt", (0.0, 50.0))
+
+
+def test_judged_temperatures_are_never_the_fit_temperature():
+    assert bench.judged_temperatures(27.0) == (0.0, 70.0)
+    assert bench.judged_temperatures(70.0) == (70.0,)
+    assert bench.judged_temperatures(0.0) == (0.0,)
+    assert bench.temperature_tag(70.0) == "t70"
+    with pytest.raises(bench.BenchError):
+        bench.temperature_tag(-40.0)
+
+
+def test_check_temperature():
+    bench.check_temperature({"temp_c": 27.0}, 27.0, "run")
+    for printed, wanted in ((27.0, 70.0), (70.0, 27.0)):
+        with pytest.raises(bench.BenchError):
+            bench.check_temperature({"temp_c": printed}, wanted, "run")
+    with pytest.raises(bench.BenchError):
+        bench.check_temperature({}, 27.0, "run")
+
+
+def test_fit_chains_refuses_a_dead_conductance(tmp_path):
+    values = bench.read_chain_values(CASES / "model_chain_good.txt")
+    values["half_g_p"] = -1e-15
+    laws = fit.Laws(WELL_CARD, PFET_CARD, GEOMETRY)
+    (tmp_path / "transfer.txt").write_text("frequency p_re p_im n_re n_im\n0.01 1e-12 1e-15 1e-12 1e-15\n"
+                                          "0.1 1e-12 1e-14 1e-12 1e-14\n")
+    with pytest.raises(bench.BenchError, match="conductance"):
+        bench.fit_chains(values, laws, tmp_path)
