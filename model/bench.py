@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block runs at 27 C, the ladder model's fit, and its corners against the transistors'
-at temperatures that the fit never saw."""
+"""Model bench: one ladder fit at 27 C, and its corners against the transistors' where it was not fitted."""
 
 import json
 import math
