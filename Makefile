@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/turtau.toml
 CORNER ?= tt
-BENCHES := ac tempco noise supply startup loop function cmrr swing model
+BENCHES := ac tempco noise supply startup loop function cmrr swing setting_step thd model
 
 .PHONY: setup cells test signoff check gmid clean layout layout-plot crossings logic flow record \
 	swing-sweep datasheet $(BENCHES)

@@ -22,17 +22,23 @@ set supply_v = "$&supply"
 ac dec 20 0.01 100k
 let gain = mag(v(out))
 wrdata ac_full.txt gain
+let isrc = 1e12 * @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
+echo "isrc_full_pa = $&isrc"
 
 alter vsel0 dc = $supply_v
 ac dec 20 0.01 100k
 let gain = mag(v(out))
 wrdata ac_half.txt gain
+let isrc = 1e12 * @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
+echo "isrc_half_pa = $&isrc"
 
 alter vsel0 dc = 0
 alter vsel1 dc = $supply_v
 ac dec 20 0.01 100k
 let gain = mag(v(out))
 wrdata ac_third.txt gain
+let isrc = 1e12 * @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
+echo "isrc_third_pa = $&isrc"
 
 alter vsel0 dc = $supply_v
 op

@@ -1,4 +1,6 @@
 * bias figures from the run's first operating point
+* isrc_pa is a device query, so it reads the state of the last analysis unless the deck saved
+* the vector. Decks whose analyses take other operating points print those as isrc_NAME_pa.
 .control
 setplot op1
 let isrc_pa = 1e12 * @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]

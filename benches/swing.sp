@@ -26,7 +26,7 @@ let stated = v(amplitude)
 echo "out_op = $&out_op" > swing.txt
 echo "amplitude = $&stated" >> swing.txt
 echo "frequency = 5" >> swing.txt
-echo "cycles = 5" >> swing.txt
+echo "cycles = 1" >> swing.txt
 
 * small-signal response of the same run, read at 100 Hz for the passband gain and at 5 Hz
 * for the tone's own gain. The tone is compared at 5 Hz because the high-pass corner
@@ -35,9 +35,11 @@ ac dec 20 0.01 100k
 let gain = mag(v(out))
 wrdata ac_full.txt gain
 
-* ten cycles from the operating point, the last five measured
+* Six cycles from the operating point. The post measures the last one and compares its mean with
+* the cycle before, because out's mean settles with the high-pass corner. Five cycles left the
+* slowest corner run (ss_cold at 1.98 V) 3.8 uV apart against the 10 uV allowed.
 save v(sp) v(sn) v(out)
-tran 1m 2 0 1m
+tran 1m 1.2 0 1m
 let vin = v(sp) - v(sn)
 let vout = v(out)
 wrdata swing_tone.txt vin vout

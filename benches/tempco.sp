@@ -23,21 +23,33 @@ option temp=0
 ac dec 20 0.01 1k
 let gain = mag(v(out))
 wrdata ac_t0.txt gain
+let isrc = 1e12 * @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
+let isrc_now = isrc[0]
+echo "isrc_t0_pa = $&isrc_now"
 
 option temp=27
 ac dec 20 0.01 1k
 let gain = mag(v(out))
 wrdata ac_t27.txt gain
+let isrc = 1e12 * @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
+let isrc_now = isrc[0]
+echo "isrc_t27_pa = $&isrc_now"
 
 option temp=50
 ac dec 20 0.01 1k
 let gain = mag(v(out))
 wrdata ac_t50.txt gain
+let isrc = 1e12 * @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
+let isrc_now = isrc[0]
+echo "isrc_t50_pa = $&isrc_now"
 
 option temp=70
 ac dec 20 0.01 1k
 let gain = mag(v(out))
 wrdata ac_t70.txt gain
+let isrc = 1e12 * @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
+let isrc_now = isrc[0]
+echo "isrc_t70_pa = $&isrc_now"
 .endc
 .include benches/bias_probe.inc
 .end

@@ -191,6 +191,20 @@ Swing sweep stopped at a missed row
    sweep now reads the figures of every amplitude whatever the exit status, and fails only when a
    point has none.
 
+Setting step taken from a stopped source
+   The first setting-step deck tightened reltol to 1e-6 so that out's step would be exact. Every
+   operating-point method then failed at tt, and the fallback left the source at 0.0025 pA with out
+   at 45 mV, which the source check of the posts refused. reltol of 1e-5 failed the same way, and
+   3e-4 and 1e-4 did so at ss_cold. The deck now keeps reltol at 1e-3 and tightens abstol to
+   1e-17 A and vntol to 1e-9 V. Six tolerance sets gave steps within 0.31 mV of each other at out
+   (3 uV at the input) at tt and 70 C and at ss_cold.
+
+THD at 100 Hz read high after short settling
+   With 20 cycles (0.2 s) of settling the 100 Hz THD read 0.238% at tt against 0.230% after
+   50 cycles, because the high-pass corner's time constant is about 0.1 s and its tail was still
+   in the window. The 100 Hz tone now settles for 50 cycles and the fit takes out a straight-line
+   trend besides the harmonics.
+
 Model
 -----
 

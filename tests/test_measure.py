@@ -298,11 +298,83 @@ def test_post_ac_with_a_setting_missing_fails(tmp_path):
         measure.post_ac(tmp_path)
 
 
+def write_log(folder, *lines):
+    (folder / "run.log").write_text("Note: Starting dynamic gmin stepping\n" + "".join(f"{line}\n" for line in lines)
+                                    + "vref_v = 0.429758\n")
+
+
 def test_cli_prints_figures_and_fails_cleanly(tmp_path, capsys):
     write_table(tmp_path / "cmrr.txt", {"frequency": FREQ, "gdm": np.full_like(FREQ, 100.0),
                                         "gcm": np.full_like(FREQ, 0.1)})
+    write_log(tmp_path, "isrc_pa = 17.0751")
     assert measure.main(["cmrr", "--dir", str(tmp_path)]) == 0
     assert "cmrr_50hz_db = 60" in capsys.readouterr().out
     (tmp_path / "cmrr.txt").write_text("garbage\n")
     assert measure.main(["cmrr", "--dir", str(tmp_path)]) == 1
     assert "measure cmrr:" in capsys.readouterr().err
+
+
+def test_cli_refuses_a_stopped_source(tmp_path, capsys):
+    # the cmrr run at ss_cold, sample 8, whose operating point left the source at 9.5e-8 pA
+    write_table(tmp_path / "cmrr.txt", {"frequency": FREQ, "gdm": np.full_like(FREQ, 100.0),
+                                        "gcm": np.full_like(FREQ, 28.0)})
+    write_log(tmp_path, "isrc_pa = 9.5e-08")
+    assert measure.main(["cmrr", "--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "zero-current" in captured.err
+    assert "cmrr_50hz_db" not in captured.out
+
+
+def test_cli_without_a_run_log_fails(tmp_path, capsys):
+    write_table(tmp_path / "cmrr.txt", {"frequency": FREQ, "gdm": np.full_like(FREQ, 100.0),
+                                        "gcm": np.full_like(FREQ, 0.1)})
+    assert measure.main(["cmrr", "--dir", str(tmp_path)]) == 1
+    assert "run.log: missing" in capsys.readouterr().err
+
+
+# Source current at the operating point
+
+@pytest.mark.parametrize("current", ["17.0751", "7.0", "1.50e+01"])
+def test_running_source_passes(tmp_path, current):
+    write_log(tmp_path, f"isrc_pa = {current}")
+    assert measure.require_running(tmp_path / "run.log")["isrc_pa"] == pytest.approx(float(current))
+
+
+@pytest.mark.parametrize("current", ["9.5e-08", "4.0", "-17.0751", "nan"])
+def test_source_under_the_floor_fails(tmp_path, current):
+    write_log(tmp_path, f"isrc_pa = {current}")
+    with pytest.raises(MeasureError, match="zero-current"):
+        measure.require_running(tmp_path / "run.log")
+
+
+@pytest.mark.parametrize("lines", [("isrc_full_pa = 1e-07", "isrc_pa = 17.1"),
+                                   ("isrc_full_pa = 17.1", "isrc_pa = 1e-07"),
+                                   ("isrc_t0_pa = 17.5", "isrc_t70_pa = 2.1", "isrc_pa = 17.1")])
+def test_every_operating_point_of_the_run_is_checked(tmp_path, lines):
+    write_log(tmp_path, *lines)
+    with pytest.raises(MeasureError, match="under 5 pA"):
+        measure.require_running(tmp_path / "run.log")
+
+
+def test_run_log_without_the_source_current_fails(tmp_path):
+    write_log(tmp_path, "isrc_full_pa = 17.1")
+    with pytest.raises(MeasureError, match="no isrc_pa"):
+        measure.require_running(tmp_path / "run.log")
+
+
+def test_missing_run_log_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.require_running(tmp_path / "run.log")
+
+
+def test_garbled_source_current_fails(tmp_path):
+    write_log(tmp_path, "isrc_pa = 17.0?51")
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.require_running(tmp_path / "run.log")
+
+
+def test_interval_mean_of_a_ramp_between_samples():
+    time = np.linspace(0, 1, 11)
+    assert measure.interval_mean(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+    with pytest.raises(MeasureError, match="not inside"):
+        measure.interval_mean(time, time, 0.5, 1.5)

@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,11 @@ import numpy as np
 
 class MeasureError(Exception):
     pass
+
+
+# a running source gives 15 to 20 pA at the five corners, the stopped state about 1e-7 pA
+# (model/bench.py and the start-up measurement use the same floor)
+RUNNING_LEAST_PA = 5.0
 
 
 # Input files
@@ -67,6 +73,32 @@ def read_values(path, names):
         if not math.isfinite(values[name]):
             raise MeasureError(f"{path}: {name} is not finite")
     return values
+
+
+def require_running(path):
+    """Fail unless every source current that the run printed (isrc_pa from benches/bias_probe.inc and
+    isrc_NAME_pa of the deck's other operating points) is at least RUNNING_LEAST_PA. An operating
+    point whose methods all failed can leave the source at its zero-current state, and ngspice
+    carries on from there."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing, so the source current is unknown")
+    currents = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        name, equals, text = (part.strip() for part in line.partition("="))
+        if not equals or not re.fullmatch(r"isrc(_\w+)?_pa", name):
+            continue
+        try:
+            currents[name] = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {name} is not a number: {text!r}") from None
+    if "isrc_pa" not in currents:
+        raise MeasureError(f"{path}: no isrc_pa line, so the source current is unknown")
+    for name, current in currents.items():
+        if not current >= RUNNING_LEAST_PA:
+            raise MeasureError(f"{name} is {current:.4g} pA, under {RUNNING_LEAST_PA:g} pA: "
+                               "an operating point left the source at its zero-current state")
+    return currents
 
 
 # Frequency response
@@ -200,7 +232,7 @@ def thermal_noise_density(conductance, transfer, gain, temp_c):
 
 # Start-up
 
-def settling_time(time, current, current_op, least=5e-12, tolerance=0.1, drift=0.03, tail=0.1):
+def settling_time(time, current, current_op, least=1e-12 * RUNNING_LEAST_PA, tolerance=0.1, drift=0.03, tail=0.1):
     """Time after which the current stays within tolerance of the operating-point current.
 
     The operating point of the same corner sets the nominal current, so a source that settles at a
@@ -241,6 +273,18 @@ def window_mean(time, value, start):
     return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (t[-1] - t[0]))
 
 
+def interval_mean(time, value, start, stop):
+    """Time average of value from start to stop, both edges interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"{start:g} to {stop:g} s is not inside the run, {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.interp(t, time, value)
+    return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (stop - start))
+
+
 # Transient tone
 
 def tone_amplitude(time, value, frequency, cycles):
@@ -256,6 +300,47 @@ def tone_amplitude(time, value, frequency, cycles):
     basis = np.column_stack((np.sin(phase), np.cos(phase), np.ones_like(grid)))
     (a, b, _), *_ = np.linalg.lstsq(basis, sample, rcond=None)
     return math.hypot(a, b)
+
+
+def harmonics(time, value, frequency, cycles, highest=10, points=50):
+    """Amplitudes of harmonics 1 to highest over the record's last whole cycles.
+
+    A least-squares fit on a uniform grid with an offset and a straight-line trend besides the
+    harmonics, so that what is left of the high-pass corner's settling stays out of the low ones.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("a record needs matching, rising time and value vectors")
+    if not frequency > 0 or cycles < 1 or cycles != int(cycles):
+        raise MeasureError(f"{cycles:g} cycles of {frequency:g} Hz cannot be measured")
+    cycles = int(cycles)
+    period = 1 / frequency
+    start = time[-1] - cycles * period
+    if start < time[0] - 1e-6 * period:
+        raise MeasureError(f"the record is shorter than {cycles} whole cycles of {frequency:g} Hz")
+
+    # Linear interpolation of a coarse record would add harmonics of its own.
+    steps = np.diff(time[max(int(np.searchsorted(time, start)) - 1, 0):])
+    if steps.max() > period / (10 * highest):
+        raise MeasureError(f"the record's step of {steps.max():.3g} s is too coarse for harmonic {highest} "
+                           f"of {frequency:g} Hz")
+    grid = np.linspace(start, time[-1], cycles * points * highest, endpoint=False)
+    sample = np.interp(grid, time, value)
+    phase = 2 * math.pi * frequency * (grid - start)
+    columns = [np.ones_like(grid), (grid - start) / (cycles * period)]
+    for order in range(1, highest + 1):
+        columns += [np.sin(order * phase), np.cos(order * phase)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), sample, rcond=None)
+    return np.hypot(fit[2::2], fit[3::2])
+
+
+def thd_percent(time, value, frequency, cycles, highest=10):
+    """Harmonics 2 to highest against the fundamental, in percent."""
+    amplitudes = harmonics(time, value, frequency, cycles, highest)
+    if not amplitudes[0] > 1e-9 * float(np.max(np.abs(value))):
+        raise MeasureError(f"no tone at {frequency:g} Hz")
+    return 100 * math.sqrt(float(np.sum(amplitudes[1:] ** 2))) / float(amplitudes[0])
 
 
 # Loop gain
@@ -464,7 +549,13 @@ def post_cmrr(folder):
     return {"cmrr_50hz_db": 20 * math.log10(dm / cm)}
 
 
+# out's mean may move by a tenth of the swing_shift row's 100 uV between the last two windows
+SWING_SETTLED_UV = 10.0
+
+
 def post_swing(folder):
+    """Mean shift and gain of out over the last window of whole cycles. The window before it must
+    give the same mean within SWING_SETTLED_UV at the input, or the run has not settled."""
     values = read_values(folder / "swing.txt", ("out_op", "amplitude", "frequency", "cycles"))
     response = read_table(folder / "ac_full.txt", ("frequency", "gain"))
     run = read_table(folder / "swing_tone.txt", ("time", "vin", "vout"))
@@ -482,29 +573,93 @@ def post_swing(folder):
     if stated <= 0 or abs(tone_in - stated) > 0.02 * stated:
         raise MeasureError(f"the input tone is {1e3 * tone_in:.4g} mV, the deck states {1e3 * stated:.4g} mV")
 
-    # Start the window exactly a whole number of cycles before the end, so that the mean holds
-    # no part of a cycle.
-    start = run["time"][-1] - cycles / frequency
-    inside = run["time"] > start
-    window_time = np.concatenate(([start], run["time"][inside]))
-    window_out = np.concatenate(([np.interp(start, run["time"], run["vout"])], run["vout"][inside]))
-    shift = window_mean(window_time, window_out, start) - values["out_op"]
-
     # The mean is referred to the input through the passband gain, the tone through the
     # small-signal gain at its own frequency, which the high-pass corner has already lowered.
     passband = magnitude_at(response["frequency"], response["gain"], 100.0)
     small_signal = magnitude_at(response["frequency"], response["gain"], frequency)
+
+    end = run["time"][-1]
+    window = cycles / frequency
+    if end - 2 * window < run["time"][0]:
+        raise MeasureError(f"the run is shorter than two windows of {cycles} cycles of {frequency:g} Hz")
+    last = interval_mean(run["time"], run["vout"], end - window, end)
+    before = interval_mean(run["time"], run["vout"], end - 2 * window, end - window)
+    drift_uv = 1e6 * (last - before) / passband
+    if abs(drift_uv) > SWING_SETTLED_UV:
+        raise MeasureError(f"out's mean moved by {drift_uv:.3g} uV at the input from one window of {cycles} "
+                           f"cycles to the next, more than {SWING_SETTLED_UV:g} uV, so it has not settled")
+
+    shift = last - values["out_op"]
+    in_window = run["vout"][run["time"] >= end - window]
     return {"shift_uv": 1e6 * shift / passband,
             "gain_error_db": 20 * math.log10(tone_out / tone_in) - 20 * math.log10(small_signal),
             "amplitude_mv": 1e3 * tone_in,
             "shift_out_mv": 1e3 * shift,
-            "out_low_v": float(window_out.min()),
-            "out_high_v": float(window_out.max())}
+            "drift_uv": drift_uv,
+            "out_low_v": float(in_window.min()),
+            "out_high_v": float(in_window.max())}
+
+
+def post_setting_step(folder, gain_spread_db=1.0):
+    """out's DC step from the full to the quarter setting, referred to the input through the full
+    setting's gain at 100 Hz. The quarter setting's own operating point must run the source and give
+    the same gain, or it is not the amplifier's."""
+    values = read_values(folder / "setting_step.txt", ("out_full_v", "step_out_v", "gain_full",
+                                                       "gain_quarter", "isrc_quarter_pa"))
+    if not values["isrc_quarter_pa"] >= RUNNING_LEAST_PA:
+        raise MeasureError(f"the source gives {values['isrc_quarter_pa']:.4g} pA at the quarter setting's "
+                           f"operating point, under {RUNNING_LEAST_PA:g} pA")
+    if not (values["gain_full"] > 0 and values["gain_quarter"] > 0):
+        raise MeasureError("the gain at 100 Hz is not positive")
+    full_db = 20 * math.log10(values["gain_full"])
+    quarter_db = 20 * math.log10(values["gain_quarter"])
+    if abs(quarter_db - full_db) > gain_spread_db:
+        raise MeasureError(f"the quarter setting's gain at 100 Hz is {quarter_db:.2f} dB against the full "
+                           f"setting's {full_db:.2f} dB, so its operating point is not the amplifier's")
+    step = values["step_out_v"]
+    return {"step_uv": 1e6 * step / values["gain_full"], "step_out_mv": 1e3 * step, "gain_db": full_db}
+
+
+THD_TONES = {"10hz": 10.0, "100hz": 100.0}
+# cycles of settling before the window, and cycles in it, at the least
+THD_LEAST_CYCLES = 10
+# a linear network in the same run shows the simulator's own distortion, which must stay far
+# under the 1% row
+THD_LINEAR_MOST_PCT = 0.01
+
+
+def post_thd(folder):
+    """THD of out, harmonics 2 to 10, over the last whole cycles of each tone after at least as many
+    of settling, with the same figure of a linear network in the same run as the simulator's floor."""
+    values = read_values(folder / "thd.txt", ("amplitude", "cycles"))
+    stated = values["amplitude"]
+    cycles = values["cycles"]
+    if stated <= 0 or cycles < THD_LEAST_CYCLES or cycles != int(cycles):
+        raise MeasureError(f"a {stated:g} V tone over {cycles:g} cycles cannot be judged")
+    cycles = int(cycles)
+    figures = {}
+    for name, frequency in THD_TONES.items():
+        run = read_table(folder / f"thd_{name}.txt", ("time", "vin", "vout", "vlinear"))
+        if run["time"][-1] - cycles / frequency < (THD_LEAST_CYCLES / frequency) * (1 - 1e-6):
+            raise MeasureError(f"the {name} record measures cycles before the first {THD_LEAST_CYCLES} "
+                               "have passed, so the high-pass corner has not settled")
+        tone_in = tone_amplitude(run["time"], run["vin"], frequency, cycles)
+        if abs(tone_in - stated) > 0.02 * stated:
+            raise MeasureError(f"the {name} input tone is {1e3 * tone_in:.4g} mV, the deck states "
+                               f"{1e3 * stated:.4g} mV")
+        linear = thd_percent(run["time"], run["vlinear"], frequency, cycles)
+        if linear > THD_LINEAR_MOST_PCT:
+            raise MeasureError(f"the linear network reads {linear:.3g}% at {frequency:g} Hz, more than "
+                               f"{THD_LINEAR_MOST_PCT:g}%, so the time step is too coarse")
+        figures[f"thd_{name}_pct"] = thd_percent(run["time"], run["vout"], frequency, cycles)
+        figures[f"thd_linear_{name}_pct"] = linear
+        figures[f"out_{name}_mv"] = 1e3 * tone_amplitude(run["time"], run["vout"], frequency, cycles)
+    return figures
 
 
 POSTS = {"ac": post_ac, "tempco": post_tempco, "noise": post_noise, "startup": post_startup,
          "supply": post_supply, "function": post_function, "loop": post_loop, "cmrr": post_cmrr,
-         "swing": post_swing}
+         "swing": post_swing, "setting_step": post_setting_step, "thd": post_thd}
 
 
 def main(argv=None):
@@ -517,6 +672,8 @@ def main(argv=None):
         print("measure: no run folder (give --dir or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
+        # Every bench here starts from an operating point, and its deck prints isrc_pa from it.
+        require_running(Path(folder) / "run.log")
         figures = POSTS[args.bench](Path(folder))
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
