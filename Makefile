@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCHES := ac tempco noise supply startup loop function cmrr swing model
 
 .PHONY: setup cells test signoff check gmid clean layout layout-plot crossings logic flow record \
-	swing-sweep datasheet $(BENCHES)
+	swing-sweep datasheet records datasheet-runs $(BENCHES)
 
 setup:
 	bash .ci/install
@@ -52,6 +52,15 @@ record:
 # outside CI: swing bench at tt, 1 to 6 mV peak, into build/swing_sweep/swing_sweep.csv
 swing-sweep:
 	$(PYTHON) tools/swing_sweep.py
+
+# outside CI: transistor records of the offset steps and power-up, with PSRR, input impedance and
+# the leakage into Ibias, into build/records
+records:
+	$(PYTHON) tools/records.py
+
+# outside CI: PSRR, input impedance and the leakage into Ibias alone
+datasheet-runs:
+	$(PYTHON) tools/records.py psrr zin leak
 
 # tables and plots of the datasheet from the last sign-off run, the long record and the sweep
 datasheet:

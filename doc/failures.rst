@@ -224,3 +224,19 @@ Capacitances from single-node injections
    ground at every inner node and one from each middle node to its outer terminals, both kept
    positive and fitted to the transfer admittance from 10 mHz to 30 Hz, and it agrees within 1%
    at every corner.
+
+Recorded runs
+-------------
+
+Input impedance with the skin models left floating
+   The first input-impedance deck drove the IP's pins straight from its sources, which left the
+   fixture's skin models (51 kOhm with 47 nF) hanging from undriven electrode nodes, and every
+   operating point failed. The electrodes are now driven as in the other benches, and each
+   admittance is the source's current over the voltage at the pin, behind the skin model.
+
+Device names built in a control loop came out empty
+   The leakage deck first built each device's name from a loop variable, as in
+   ``@m.xdut.xpr.xcore.$unit.msky130_fd_pr__pfet_01v8[id]``. ngspice read ``$unit.msky130...`` as
+   one variable name, so every name was empty and every figure missing. The deck now prints each
+   device's currents on a line of its own, and ``tools/records.py`` refuses a file in which the
+   currents do not add up at vref.

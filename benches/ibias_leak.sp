@@ -1,0 +1,42 @@
+turtau ibias_leak: Ibias at vref split into channel and junction currents, quarter setting
+* gmin 1e-18 S, six decades under the 1.25 pS of one segment
+.option gmin=1e-18
+* KLU: the default sparse solver took 6 minutes for one operating point at ss_cold, KLU 10 s
+.option klu
+.csparam supply = {vdd}
+
+vdd vdd 0 dc {vdd}
+vsigp sp 0 dc 0.9
+vsign sn 0 dc 0.9
+.include benches/fixture.inc
+xdut vdd 0 ep en vcm out ib sel1 sel0 turtau
+
+* Device names: the source's output, the tuning mirror's output stack from its schematic, and
+* P_REF's eight units as Magic numbers them in the extracted core. tools/records.py checks that the listed currents add up
+* at vref, so a renumbered layout fails there instead of reading the wrong device.
+.control
+set num_threads=1
+alter vsel1 dc = $&supply
+alter vsel0 dc = $&supply
+op
+let vref = v(xdut.vref)
+echo "vref = $&vref" > leak.txt
+print @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id] >> leak.txt
+print @m.xdut.xbias.xtune.xout_1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xtune.xout_1.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xbias.xtune.xout_1.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @m.xdut.xbias.xtune.xout_2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xtune.xout_2.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xbias.xtune.xout_2.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @m.xdut.xbias.xtune.xout_3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xtune.xout_3.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xbias.xtune.xout_3.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @m.xdut.xbias.xtune.xout_4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xtune.xout_4.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xbias.xtune.xout_4.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @m.xdut.xbias.xtune.xout_5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xtune.xout_5.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xbias.xtune.xout_5.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @m.xdut.xbias.xtune.xout_6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xtune.xout_6.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xbias.xtune.xout_6.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @m.xdut.xpr.xcore.x0.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x0.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x0.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @m.xdut.xpr.xcore.x26.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x26.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x26.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @m.xdut.xpr.xcore.x36.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x36.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x36.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @m.xdut.xpr.xcore.x57.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x57.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x57.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @m.xdut.xpr.xcore.x61.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x61.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x61.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @m.xdut.xpr.xcore.x65.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x65.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x65.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @m.xdut.xpr.xcore.x130.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x130.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x130.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @m.xdut.xpr.xcore.x134.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x134.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x134.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @d.xdut.xpr.dw_ref[id] >> leak.txt
+.endc
+.include benches/bias_probe.inc
+.end
