@@ -268,3 +268,19 @@ Slope factor from a chain
    of the next, and the slope factor's first-order effect on the chain cancels. A synthetic ladder
    with a slope of 1.95 is fitted with 2.05 (ratio within 0.1%), and the two ladders' resistances
    at 70 C agree within 1%. The fit keeps the slope, and the test holds it to 10%.
+
+Recorded runs
+-------------
+
+Input impedance with the skin models left floating
+   The first input-impedance deck drove the IP's pins straight from its sources, which left the
+   fixture's skin models (51 kOhm with 47 nF) hanging from undriven electrode nodes, and every
+   operating point failed. The electrodes are now driven as in the other benches, and each
+   admittance is the source's current over the voltage at the pin, behind the skin model.
+
+Device names built in a control loop came out empty
+   The leakage deck first built each device's name from a loop variable, as in
+   ``@m.xdut.xpr.xcore.$unit.msky130_fd_pr__pfet_01v8[id]``. ngspice read ``$unit.msky130...`` as
+   one variable name, so every name was empty and every figure missing. The deck now prints each
+   device's currents on a line of its own, and ``tools/records.py`` refuses a file in which the
+   currents do not add up at vref.
