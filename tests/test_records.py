@@ -68,7 +68,7 @@ def test_event_outside_the_record_fails():
 
 def test_power_up_record_starts_one_step_after_the_ramp():
     time, value = decay(1.0, -1.0, 2.0, event=0.0)
-    time, value = time[1:], value[1:]
+    time[0] = 1e-7
     seconds, returned = records.return_time(time, value, 0.0, 1.0, 0.01)
     assert returned
     assert seconds == pytest.approx(2.0 * math.log(100), abs=0.02)

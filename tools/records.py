@@ -77,8 +77,8 @@ def return_time(time, value, event, level, tolerance, tail=0.05):
         raise RecordError("a record needs matching time and value vectors of at least ten points")
     if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)) or not np.all(np.diff(time) > 0):
         raise RecordError("a record needs finite values in rising time")
-    # a transient from uic writes its first point one small step after the ramp starts
-    if not time[0] - (time[1] - time[0]) <= event < time[-1]:
+    # a transient from uic writes its first point a small step after the ramp starts
+    if not time[0] - 1e-6 * (time[-1] - time[0]) <= event < time[-1]:
         raise RecordError(f"the event at {event:g} s is outside the record")
     outside = (time >= event) & (np.abs(value - level) > tolerance)
     last = time >= time[-1] - tail * (time[-1] - event)
