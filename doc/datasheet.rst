@@ -85,8 +85,10 @@ Settings
 
 The corners at tt are from the ``ac`` bench of the sign-off run (extracted core). At 70 C the
 steps are smaller (full over quarter 3.16 at fs_hot), because the junctions of the chains' inner
-diffusions conduct in parallel with the channels. The pins are static: a change of setting moves
-both OTA inputs alike, and out by well under a millivolt (Long record below).
+diffusions conduct in parallel with the channels. The pins are static. A change of setting moves both OTA inputs alike, and out's
+operating point steps by the mismatch of the two chains: from full to quarter the step referred to
+the input is -3.5 to +2.4 uV at the five corners, and -51 to +82 uV over 20 mismatch samples at tt
+and 70 C (``setting_step`` bench, DC operating points on transistors, extracted core).
 
 Figures of every row
 --------------------
@@ -142,28 +144,121 @@ Plots
 
    The drawn pseudo-resistor core (``layout/pr_core.py``).
 
+Recovery after an offset step and after power-up
+-------------------------------------------------
+
+A 300 mV step on one electrode drives out to a rail. It stays there until chain n brings the -
+input up to the + input, and out then returns to its operating point. Both OTA inputs are still
+0.13 to 0.28 V off at that moment and relax together with (C1 + C2) R, so they need tens of seconds.
+The figures below are transistor runs of the whole IP with the extracted core (``make records``,
+60 s transients, outside CI). A time is measured from the step, or from the start of the supply
+ramp, until the signal stays within 10 mV of its operating point.
+
+.. list-table:: Offset step of 300 mV on inp (transistors, extracted core)
+   :header-rows: 1
+
+   * - corner
+     - out back, +300 / -300 mV
+     - out leaves the rail, + / -
+     - both inputs back, + / -
+   * - tt
+     - 3.65 / 4.03 s
+     - 2.73 / 3.06 s
+     - 31.7 / 32.7 s
+   * - ss_cold
+     - 4.89 / 6.25 s
+     - 3.89 / 4.91 s
+     - 39.5 / 39.4 s
+   * - fs_hot
+     - 3.19 / 3.03 s
+     - 2.29 / 2.18 s
+     - 28.5 / 28.6 s
+
+.. list-table:: Power-up, out back within 10 mV of its final value (transistors, extracted core)
+   :header-rows: 1
+
+   * - corner
+     - 1 ms supply ramp
+     - 100 ms supply ramp
+   * - tt
+     - 0.32 s
+     - 3.38 s
+   * - ss_cold
+     - 0.20 s
+     - 2.38 s
+   * - ff_hot
+     - 0.88 s
+     - 2.81 s
+   * - fs_hot
+     - 0.33 s
+     - 2.97 s
+   * - sf_cold
+     - 0.38 s
+     - 3.79 s
+
+The model gives 3.25 s for the +300 mV step at tt (``make record``, one fit at 27 C), against 3.65 s
+on transistors. After the power-up records the electrodes sit at 0.9 V from the start, so the OTA
+inputs are pulled up with the supply and take 11 to 30 s more to return.
+
+Supply rejection, input impedance and distortion
+------------------------------------------------
+
+vcm must come from a quiet reference at 0.58 vdd through at most 10 kOhm. The PSRR from vdd is then
+64 to 67 dB at 50 Hz, but if vcm is taken from vdd by a divider it falls to about 44 dB, because out
+follows vcm. Figures are input-referred, on transistors with the extracted core (``psrr`` and
+``zin`` benches, ``make datasheet-runs``, outside CI).
+
+.. list-table:: PSRR at 50 Hz / 1 kHz / 10 kHz
+   :header-rows: 1
+
+   * - corner
+     - from vdd, quiet vcm
+     - from vdd, vcm at 0.58 vdd
+     - from vss
+   * - tt
+     - 66.4 / 65.9 / 59.5 dB
+     - 44.2 / 44.0 / 43.5 dB
+     - 81.4 / 82.9 / 61.8 dB
+   * - ss_cold
+     - 64.2 / 63.9 / 58.8 dB
+     - 44.0 / 43.8 / 43.2 dB
+     - 74.1 / 77.0 / 62.8 dB
+   * - ff_hot
+     - 67.4 / 66.8 / 59.8 dB
+     - 44.3 / 44.1 / 43.6 dB
+     - 81.9 / 82.3 / 61.1 dB
+
+.. list-table:: Input impedance, magnitude at 1 Hz / 50 Hz
+   :header-rows: 1
+
+   * - corner
+     - inp
+     - inn
+     - common mode
+   * - tt
+     - 188 / 5.09 GOhm
+     - 7.96 / 0.164 GOhm
+     - 93.3 / 2.05 GOhm
+   * - ss_cold
+     - 185 / 4.64 GOhm
+     - 7.04 / 0.145 GOhm
+     - 88.8 / 1.92 GOhm
+   * - ff_hot
+     - 190 / 5.79 GOhm
+     - 9.08 / 0.187 GOhm
+     - 97.4 / 2.21 GOhm
+
+At 50 Hz inp looks like 0.61 pF and inn like 19.4 pF at tt, because inn carries the Miller-multiplied
+C2. The THD of out for the rated tone (5 mV peak, 4 mV at 1.62 V, harmonics 2 to 10) is 0.37 to
+0.91% at 10 Hz (0.71% at tt, 0.91% at fs_hot) and 0.09 to 0.23% at 100 Hz (``thd`` bench of the
+sign-off, rows of at most 1%).
+
 Long record
 -----------
 
-The model runs the records that are too long for transistors (``make record``, recorded and not
-judged, model fitted at tt to the extracted core at 27 and 70 C). A recovery time is the time after
-the event after which out stays within 10 mV of its settled level (100 uV at the input).
-
-.. list-table:: Long record (``make record``, model)
-   :header-rows: 1
-
-   * - event
-     - excursion of out
-     - recovery of out
-   * - 300 mV step on the + electrode, full setting, tt, 27 C
-     - 0.709 V (out clips at its upper swing limit)
-     - 3.26 s
-   * - full to quarter setting, tt, 70 C
-     - 0.13 mV
-     - never leaves the 10 mV band
-
-After the offset step out stays at its upper limit for about 2.6 s while chain p, with most of the
-300 mV across it, returns the + input to vcm. A setting change moves both OTA inputs alike by the
-change of the chains' leakage drop (132 mV from full to quarter at 70 C), so out barely moves. The
-inputs settle within 1 mV of their new level 143 s after the change, with (C1 + C2) R of the
-quarter setting, and a tone on the input is amplified normally during that time.
+The model runs a hot setting change that is too long for transistors (``make record``, recorded and
+not judged, one fit at 27 C to block runs of the extracted core, run at 70 C). From full to quarter
+at tt and 70 C out moves by 0.15 mV on the model, whose two ladders are identical; the transistors'
+step from the mismatch of the chains is given under Settings above. Both OTA inputs move by 0.143 V,
+the change of the chains' leakage drop, and settle within 1 mV of their new level 158 s after the
+change, with (C1 + C2) R of the quarter setting.

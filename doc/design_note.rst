@@ -414,8 +414,9 @@ leaves 0.19 V across the tail with the inputs at 0.94 V.
      - 1.148 / 1.148
      - 0.591
 
-The ``swing`` bench runs the stated tone at 5 Hz for ten cycles from the operating point and
-measures the last five. ``shift_uv`` is out's mean less its operating-point value, divided by the
+The ``swing`` bench runs the stated tone at 5 Hz for six cycles from the operating point and
+measures the last one. It fails when the means of the last two one-cycle windows differ by more
+than 10 uV at the input, so an unsettled mean is never judged. ``shift_uv`` is out's mean less its operating-point value, divided by the
 gain at 100 Hz. ``gain_error_db`` compares the tone's fitted gain with the small-signal gain at 5 Hz
 from the same run, because the high-pass corner already moves the gain at 5 Hz by a few tenths of a
 dB. The gain row catches clipping, which the DC loop hides from the mean.
@@ -799,87 +800,76 @@ when hot. Each outer terminal has its n-well's leakage to the substrate and its 
 a capacitance to ground and one to each outer terminal (the inner junctions). The bias input is a
 node whose voltage is Ibias in pA, so a setting change is a step of one source.
 
-The ``model`` bench (``model/bench.py``) makes four ngspice runs at its corner's own temperature
-through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the drawn core is simulated as extracted:
+The model carries its temperature in laws, not in fitted numbers. The channel term is r Ibias,
+with P_REF's own junction leakage taken out of Ibias, over phi_t. I_j and each well's leakage
+follow the kit's saturation laws, the pfet drain junction and the ps2nw diode with their own Eg and
+XTI, scaled by the drawn areas and perimeters that ``cells/pr_core.spice``, ``pr_wells.spice`` and
+``pr_block.spice`` hold. Two details of the kit's cards matter here. The well diode's sidewall has
+no emission coefficient of its own, so it takes ngspice's default of 1 and rises faster with
+temperature than the bottom. The pfet's junction perimeter leaves out the gate edge. Without both
+the laws were 13 to 42% off the kit's diodes, and with them they agree within 0.2% from 27 to 70 C
+(``tests/test_model_junction.py``).
 
-1. the whole IP at the four settings, the ``ac`` bench's own deck, which gives the transistors'
-   corners;
-2. ``bias_core`` with ``pr_block`` (the extracted core and its well diodes), both chains from vcm
-   with the far end floating on its leakage and taken to AC ground through 1 F. At each setting it
-   reads Ibias, every node voltage and every well diode current, and the resistance from the real
-   part of the transfer admittance at 10 mHz. At the full setting it also sweeps the transfer
-   admittance from 10 mHz to 30 Hz and holds 100 mV across each chain;
-3. ``amp_core`` with its inputs and output held, for C1, C2, the input and output capacitance, gm,
-   the output conductance, the output current limits and the swing limits;
-4. the model itself at the four settings.
+The ``model`` bench (``model/bench.py``) fits only r, n and the node capacitances, once for each
+process, from block runs of ``bias_core`` with ``pr_block`` (the extracted core and its well
+diodes) and of ``amp_core`` at 27 C, at the corner's process and supply. It then judges the model's
+corners at the four settings against the transistors' (the ``ac`` bench's deck) at temperatures the
+fit never saw, 0 and 70 C at tt and the corner's own temperature elsewhere. The ladder's only input
+there is Ibias, which a run of the bias block at that temperature gives. Every deck sets and
+prints its temperature, and the bench fails when a run did not take it.
 
-The fit (``model/fit.py``) solves each chain's DC operating point from the measured leakage and
-finds r, n and I_j that give the four resistances and the large-drop current. The capacitances are
-then fitted to the transfer admittance with those conductances. DC steps were not used for the
-resistance because a default reltol leaves the node voltages about 0.1 mV off, which gave the
-quarter setting's resistance 6% low (see ``doc/failures.rst``).
-
-.. list-table:: Model fit and agreement, chain n (``signoff run signoff/turtau.toml``, model bench, extracted core)
+.. list-table:: Model against transistors, fc error in % from full to quarter (``signoff sim signoff/turtau.toml model``, extracted core)
    :header-rows: 1
 
    * - corner
-     - r
-     - n
-     - I_j (fA)
-     - R full (GOhm)
-     - c_node, c_junction (fF)
-     - leakage drop at quarter (mV, block / model)
-     - worst fc error (%)
+     - judged at
+     - full
+     - half
+     - third
+     - quarter
    * - tt
-     - 0.0390
-     - 1.99
-     - 1.6
-     - 463
-     - 6.9, 26.7
-     - +0.5 / -0.5
-     - 2.11
+     - 0 C
+     - +5.57
+     - +5.77
+     - +5.87
+     - +5.81
+   * - tt
+     - 70 C
+     - -3.48
+     - -4.10
+     - -5.23
+     - -6.82
    * - ss_cold
-     - 0.0378
-     - 2.00
-     - 0.8
-     - 498
-     - 6.9, 26.7
-     - -0.3 / 0.0
-     - 1.93
-   * - ff_hot
-     - 0.0409
-     - 1.58
-     - 55
-     - 414
-     - 6.7, 27.7
-     - -178.3 / -176.9
-     - 2.11
-   * - fs_hot
-     - 0.0413
-     - 1.53
-     - 49
-     - 467
-     - 6.6, 23.5
-     - -199.9 / -198.2
-     - 2.59
+     - 0 C
+     - +5.66
+     - +5.72
+     - +5.53
+     - +5.66
    * - sf_cold
-     - 0.0378
-     - 2.00
-     - 0.0
-     - 415
-     - 6.6, 26.1
-     - -0.3 / 0.0
-     - 1.97
+     - 0 C
+     - +4.65
+     - +4.83
+     - +5.30
+     - +5.10
+   * - ff_hot
+     - 70 C
+     - -3.48
+     - -3.98
+     - -4.88
+     - -6.22
+   * - fs_hot
+     - 70 C
+     - -2.59
+     - -2.52
+     - -3.09
+     - -4.30
 
-The layout's ratio of units (3 in series against P_REF's 8 in parallel) gives r = 1/24 = 0.0417,
-and the fit finds 0.038 to 0.041. The hot I_j of about 50 fA is 28% of r Ibias at the quarter
-setting, which is the share that the mirror's ideal steps leave out. The slope factor comes out
-near 2.0 at 27 C and below, against 1.35 to 1.40 with seven-unit groups, since the large-drop run
-now puts only 8 mV on each group. At 27 C and below the far end floats within 0.5 mV of vcm in the
-block run and in the model. The model's full-setting corner at tt is 1.550 Hz against the
-transistors' 1.522 Hz, and no setting at any corner is more than 2.6% off (1.0% with three
-segments). The OTA part takes A0 = gm/go of 2090 to 2360 (66 to 67 dB), gm of 5.1 to 5.8 uS and
-Cin of 0.44 to 0.49 pF.
+The fit at tt gives r = 0.0391 and n = 2.00, I_j of 0.69 fA a group at 27 C and 81 fA at 70 C, and
+39.8 fA from an inner well at 70 C. The model's full-setting corner at tt and 27 C is 1.553 Hz. At
+0 C the model is about 5.6% high at every setting. Between 27 and 0 C the chain's resistance times
+Ibias over phi_t changes by 3.4% on transistors, which a constant r cannot follow, and the follower
+offset does not explain it (-1.4, -1.2 and -0.8 mV at 0, 27 and 70 C). When hot the error grows
+towards the quarter setting, where the junctions carry the largest share.
 
 Long record
 -----------
@@ -890,23 +880,82 @@ transients on the model from its operating point. The recovery time is the time 
 after which out stays within 10 mV (100 uV at the input) of its settled level, and a record that
 still moves at its end fails.
 
-.. list-table:: Long record (``make record``, model fitted to the extracted core at tt)
+.. list-table:: Long record (``make record``, model fitted once at 27 C to the extracted core at tt)
    :header-rows: 1
 
    * - event
      - out
      - recovery
    * - 300 mV step on the + electrode at 1 s, full setting, 27 C
-     - clips at 1.752 V, 0.709 V above its baseline
-     - 3.26 s
+     - clips 0.711 V above its baseline
+     - 3.25 s
    * - full to quarter setting at 1 s, 70 C
-     - moves by 0.13 mV at most
-     - 0 s (never leaves the band)
+     - moves by 0.15 mV at most
+     - never leaves the band
 
-The offset step drives out to its upper swing limit, and it stays there while chain p, with most
-of the step across it, discharges the + input back to vcm. The chain's resistance falls steeply
-with its drop, so this takes about 3 s rather than the 9.4 s of (C1 + C2) R at small signal. The
-setting change does not step the baseline by 3 V_leak as the plan's review expected, because both
-chains' leakage drop grows alike and moves the two OTA inputs together (by 132 mV, settling within
-1 mV after 143 s), while out stays at vcm.
+The model's two ladders are identical, so its setting change shows only the common move of the two
+OTA inputs (0.143 V, settling within 1 mV after 158 s). The step that real parts show comes from
+the mismatch of the two chains and is measured on transistors by the ``setting_step`` bench: -3.5
+to +2.4 uV at the five corners and -51 to +82 uV over 20 samples at tt and 70 C, input-referred.
 
+Recovery on transistors
+-----------------------
+
+A 300 mV step on one electrode drives out to a rail. It stays there until chain n brings the -
+input up to the + input (2.7 s at tt, 3.9 to 4.9 s at ss_cold). Out then returns to within 10 mV
+of its operating point in under a second (3.65 s after a +300 mV step at tt, 6.25 s after -300 mV
+at ss_cold). Both inputs are still 0.13 to 0.28 V off at that moment, and they relax together with
+(C1 + C2) R, so they take 28 to 40 s to come within 10 mV. After power-up, out settles 0.2 to 0.9 s
+after a 1 ms ramp and 2.4 to 3.8 s after a 100 ms ramp. These are 60 s transients of the whole IP
+with the extracted core, made by ``make records`` (``tools/records.py``, outside CI), and the
+datasheet gives them at each corner. The model's offset step takes 3.25 s at tt against 3.65 s.
+
+Input range over mismatch
+-------------------------
+
+The swing rows over the 20 samples at tt are not met: the shift spreads from -172.8 to -11.4 uV.
+We tried three changes to the core in scratch copies, judged with the ``swing`` bench over the same
+20 samples.
+
+.. list-table:: Follower trials, shift over 20 samples at tt (uV)
+   :header-rows: 1
+
+   * - trial
+     - nominal
+     - samples
+     - source
+   * - drawn core (six segments, single-device followers)
+     - -93.6
+     - -172.8 to -11.4
+     - extracted
+   * - ideal followers, g = m - vref
+     - -1.0
+     - -91 to +109
+     - schematic
+   * - cascoded followers, six segments
+     - -5.8
+     - -134 to +132
+     - schematic
+   * - cascoded followers, nine segments, P_REF of 6 units
+     - -6.3
+     - -64 to +88
+     - schematic
+   * - the same, drawn
+     - -43.3
+     - -119 to +38
+     - extracted
+
+The cascoded follower puts a short device (0.5/0.5 um) on the strip of each of ND1 and ND2, with
+its gate at vref for ND1 and at m for ND2. Both pairs then see the same drain voltage, so V_GS of
+ND2 no longer moves with m, and the nominal shift falls from -72 to -6 uV on the schematic. What is
+left over the samples is not the followers. It comes from the mismatch of each segment's two
+groups, whose second-order terms no longer cancel, and it scales with the square of each group's
+share of out's swing. Nine segments cut the spread by about (6/9)^1.5, as expected. Drawn, the
+nine-segment core (DRC and LVS clean, 4906 um^2, the followers in two rows of p-well holes) adds
+-37 uV of nominal shift, because the m lines' wiring capacitance, about 20 fF a node, turns the
+chain into an RC line at 5 Hz. With the core's capacitors removed from the extracted netlist the
+shift was -19 uV, and with only the m nodes' capacitors halved it was -30 uV. The same core gave
+1.40 Hz at tt and quarter steps of 3.31 and 3.25 at ff_hot and fs_hot on the schematic, but its
+inputs at the quarter setting sit 0.30 to 0.34 V under vcm when hot, over the plan's 0.25 V. It is
+not the core of this sign-off, because the model has six sections and the nine-segment core had no
+whole sign-off run. The next drawing of the core should shorten or shield the m lines.

@@ -245,3 +245,75 @@ Review of the revised plan
      - A stated constraint on every port-to-port path, and the flow fails when none is timed.
      - flow rows; ``flow/run.py`` prints ``timed_endpoints`` and fails on zero, on an untimed
        output or on a slack that is not finite (``tests/test_flow.py``)
+
+Review of the built specification
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The model was fitted at the very corner, temperature and settings at which it was then
+       compared, so ``model_agreement`` could not fail. The tt fit at 27 C, run at 70 C, was 11 to
+       31% off the transistors.
+     - a locked row met by construction
+     - The ladder takes its junctions and well leakage from the kit's saturation laws (Eg, XTI)
+       with the drawn areas and its channel from Ibias and phi_t. It is fitted once at 27 C for
+       each process and judged at 0 and 70 C at tt and at each other corner's own temperature.
+       Worst error 6.82% (tt, 70 C, quarter setting).
+     - ``model_agreement`` at every corner; ``tests/test_model_junction.py`` (the laws against
+       the kit's diode and pfet junction from 0 to 70 C); a synthetic ladder fit in
+       ``tests/test_model.py``
+   * - W2
+     - A setting change at 70 C moved out by up to 6.3 mV in four mismatch samples, against the
+       0.13 mV that the datasheet quoted from the model.
+     - a datasheet figure untrue for real parts
+     - The ``setting_step`` bench measures the step from DC operating points. It is -3.5 to
+       +2.4 uV at the five corners and -51 to +82 uV over the 20 samples at tt and 70 C.
+     - ``setting_step`` and ``setting_step_mismatch_hot`` rows
+   * - W3
+     - Offset recovery was quoted from the model at tt only, with the wrong mechanism.
+     - a datasheet figure and mechanism untrue
+     - Transistor records of both polarities at tt, ss_cold and fs_hot (3.0 to 6.25 s for out,
+       28 to 40 s for both inputs), and the datasheet gives them with the mechanism. A fast-settle
+       mode is the product fix and is not built.
+     - ``make records`` (outside CI), design note, Recovery on transistors
+   * - W4
+     - The input-range shift sat on its limit at fs, 1.98 V, 70 C and failed over mismatch (12 of
+       20 samples beyond -100 uV at tt).
+     - the steady-baseline claim fails on real parts
+     - Rows over the 20 samples and at the two PVT points, and the swing bench fails when its
+       last two one-cycle windows differ by more than 10 uV. The follower fix is not landed. A
+       cascoded follower with nine segments was drawn and run (design note, Input range over
+       mismatch) and is the next change to the core.
+     - ``swing_shift_mismatch`` (unmet, in ``signoff/pending``), ``swing_gain_mismatch``,
+       ``swing_*_fs_1v98`` and ``swing_*_ss_1v98``; ``tests/test_swing.py``
+   * - W5
+     - Nothing said how long out needs after power-up.
+     - a missing datasheet figure
+     - Power-up records with 1 ms and 100 ms ramps at every corner (out within 10 mV after 0.2 to
+       0.9 s and 2.4 to 3.8 s), given in the datasheet.
+     - ``make records`` (outside CI)
+   * - W6
+     - With the chains' well leakage tripled the quarter setting fails at fs_hot and the tuning
+       ratio falls to 2.49 at ff_hot.
+     - the function fails at a plausible leakage
+     - The hot-end mode, not built yet.
+     - the leakage-tripled rows that come with that mode
+   * - W7
+     - An operating point on the source's zero-current state printed an 11 dB CMRR.
+     - a bench can print a figure of a stopped circuit
+     - Every post fails when a run's source current is under 5 pA or missing, at each operating
+       point that the deck prints.
+     - every bench; ``tests/test_measure.py``
+   * - W8
+     - Distortion at the rated input was near 1% and unmeasured.
+     - margin, a datasheet figure missing
+     - The ``thd`` bench (harmonics 2 to 10): 0.37 to 0.91% at 10 Hz and 0.09 to 0.23% at 100 Hz.
+     - ``thd_10hz`` and ``thd_100hz`` rows; ``tests/test_thd.py``

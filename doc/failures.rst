@@ -284,3 +284,13 @@ Device names built in a control loop came out empty
    one variable name, so every name was empty and every figure missing. The deck now prints each
    device's currents on a line of its own, and ``tools/records.py`` refuses a file in which the
    currents do not add up at vref.
+
+Cascoded followers leave the mismatch spread
+--------------------------------------------
+
+With ND1 and ND2 cascoded, the input-range shift at tt fell from -72 to -6 uV on the schematic, but
+over the 20 samples it still spread from -134 to +132 uV. Ideal followers gave -91 to +109 uV, so
+the spread is the mismatch of each segment's two groups, not the followers. Nine segments cut it
+to -64 to +88 uV (schematic). Drawn, that core's m lines added about 20 fF a node, and the shift
+moved to -43 uV nominal and -119 to +38 uV over the samples (extracted). Fix, not yet built: a
+nine-section model and m lines kept short or shielded in the next drawing of the core.

@@ -46,8 +46,8 @@ Figures from `signoff run signoff/turtau.toml` (kind models) at the typical corn
 it from the drawn layout (capacitance only), with its well diodes from the drawn areas; every other
 block is its schematic with the kit's junctions and estimated wire loads. The sign-off's tables
 call every row "on the schematic", also where the run folders' netlists hold the extracted core.
-Only the two model rows come from the Verilog-A model, fitted at each corner to block runs of the
-same netlist. `doc/datasheet.rst` gives every row at every corner.
+Only the two model rows come from the Verilog-A model, fitted once at 27 C for each process to block
+runs of the same netlist and judged at temperatures that the fit never saw. `doc/datasheet.rst` gives every row at every corner.
 
 | row of the specification | limit | tt | worst corner |
 |---|---|---|---|
@@ -66,8 +66,12 @@ same netlist. `doc/datasheet.rst` gives every row at every corner.
 | input range: shift of out's mean (project row) | -100 to 100 uV | -93.6 uV | -93.6 uV (tt), -92.5 uV (ff_hot) |
 | input range: tone gain against small signal (project row) | within 0.2 dB | -0.00 dB | -0.06 dB (fs_hot) |
 | CMRR at 50 Hz, 20 mismatch samples (stretch) | at least 60 dB | | 71.2 dB (sample 8) |
-| model against transistors, worst of the four settings | at most 20% | 2.11% | 2.59% (fs_hot) |
-| model's full-setting corner (project row) | 0.9 to 2.0 Hz | 1.550 Hz | tt only |
+| model against transistors, worst of the four settings, at 0 and 70 C (tt) or the corner's own temperature | at most 20% | 6.82% (70 C) | 6.22% (ff_hot), 5.72% (ss_cold) |
+| model's full-setting corner at 27 C (project row) | 0.9 to 2.0 Hz | 1.553 Hz | tt only |
+| input range: shift over 20 mismatch samples at tt (project row, unmet) | -100 to 100 uV | | -172.8 to -11.4 uV |
+| input range: shift at fs 1.98 V 70 C and ss 1.98 V 0 C (project rows) | -100 to 100 uV | | -99.6 uV, -91.4 uV |
+| baseline step from full to quarter setting, input-referred (project rows) | -100 to 100 uV | | -3.5 to +2.4 uV; -51 to +82 uV over 20 samples at tt, 70 C |
+| THD of out for the rated tone at 10 and 100 Hz (project rows) | at most 1% | 0.71%, 0.23% | 0.91% (fs_hot, 10 Hz) |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | no corner |
 | flow: route violations, slack at slow and fast corners (5% derate) | 0, at least 0 ns | 0, 1.016 ns, 0.373 ns | no corner |
 
@@ -87,11 +91,18 @@ samples at tt the shift spreads from -173 to -11 uV, and 12 samples lie beyond -
 followers' V_GS moves with the swing (listed in `signoff/pending`).
 
 The Verilog-A model (`model/`, OpenVAF) is a six-section ladder for each chain and the OTA as a
-transconductor. The `model` bench fits it at each corner to block runs of the extracted core,
-the OTA and the capacitors, and its corner is within 2.6% of the transistors' at every corner and
-setting. Its long record (`make record`, outside CI) recovers from a 300 mV electrode-offset step in
-3.3 s at tt, and a change to the quarter setting at 70 C moves out by 0.13 mV. The decoder is in
-`rtl/tune_decode.sv`, with its Icarus benches in `tb/` and the stock OpenROAD flow in `flow/`.
+transconductor. Its junctions and well leakage follow the kit's saturation laws in temperature with
+the drawn areas, and its channel follows Ibias and phi_t. The `model` bench fits it once at 27 C for
+each process to block runs of the extracted core, the OTA and the capacitors, and judges it at 0 and
+70 C at tt and at each other corner's own temperature, with that temperature's Ibias from the bias
+block. Its long record (`make record`, outside CI) recovers from a 300 mV electrode-offset step in
+3.25 s at tt (3.65 s on transistors). The transistors' own records of offset steps and power-up,
+PSRR and input impedance are made by `make records` and `make datasheet-runs` (outside CI) and are
+given in the datasheet. The decoder is in `rtl/tune_decode.sv`, with its Icarus benches in `tb/`
+and the stock OpenROAD flow in `flow/`.
+
+Every bench that starts from an operating point fails when the source current there is under
+5 pA, so a run that lands on the source's zero-current state never gives a figure.
 
 Four planted faults, each a patch on a copy, are caught: the start-up injector tied off (startup
 row), P_REF halved in the layout script and the schematic together (the model's corner at tt reads
@@ -120,7 +131,7 @@ make check        # runs the tests (make test), draws the core and runs both sig
 `signoff sim`. `make cells` regenerates the typed-out cells (`cap_c1`, `pr_core`, `pr_wells`,
 `pr_block` and `sbcs`), `make layout` draws the core, `make layout-plot` its picture,
 `make crossings` the crossing runs, and `make gmid` the gm/ID tables. `make logic` and `make flow`
-run the decoder's bench and flow alone, `make record` the model's long record, `make swing-sweep`
+run the decoder's bench and flow alone, `make record` the model's long record, `make records` the transistors' offset-step and power-up records, `make datasheet-runs` the PSRR, input-impedance and Ibias-leakage runs, `make swing-sweep`
 the swing bench from 1 to 6 mV at tt, and `make datasheet` the datasheet's table and plots from
 the last sign-off run (`doc/datasheet_figures.rst` and `doc/plots/`). CI runs `.ci/run`, which does
 the same as `make setup` and `make check` with an empty HOME.
