@@ -378,3 +378,18 @@ def test_interval_mean_of_a_ramp_between_samples():
     assert measure.interval_mean(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
     with pytest.raises(MeasureError, match="not inside"):
         measure.interval_mean(time, time, 0.5, 1.5)
+
+
+def test_startup_post_judges_a_stuck_source_itself(tmp_path, capsys):
+    # the run ends with the source stopped, so the operating-point check must not void the figure
+    time = np.linspace(0, 0.3, 301)
+    write_table(tmp_path / "startup.txt", {"time": time, "isrc": np.full_like(time, 1e-14)})
+    (tmp_path / "op.txt").write_text("isrc_op = 2e-11\n")
+    (tmp_path / "run.log").write_text("isrc_pa = 0.0366\n")
+    assert measure.main(["startup", "--dir", str(tmp_path)]) == 0
+    assert "t_on_ms = 300" in capsys.readouterr().out
+
+
+def test_operating_point_benches_refuse_a_stopped_source(tmp_path):
+    (tmp_path / "run.log").write_text("isrc_pa = 0.0366\n")
+    assert measure.main(["cmrr", "--dir", str(tmp_path)]) == 1

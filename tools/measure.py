@@ -660,6 +660,7 @@ def post_thd(folder):
 POSTS = {"ac": post_ac, "tempco": post_tempco, "noise": post_noise, "startup": post_startup,
          "supply": post_supply, "function": post_function, "loop": post_loop, "cmrr": post_cmrr,
          "swing": post_swing, "setting_step": post_setting_step, "thd": post_thd}
+FROM_RAMP = ("startup", "supply")
 
 
 def main(argv=None):
@@ -672,8 +673,10 @@ def main(argv=None):
         print("measure: no run folder (give --dir or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
-        # Every bench here starts from an operating point, and its deck prints isrc_pa from it.
-        require_running(Path(folder) / "run.log")
+        # The start-up and supply benches start from a supply ramp and judge the start themselves;
+        # every other bench starts from an operating point, which must hold a running source.
+        if args.bench not in FROM_RAMP:
+            require_running(Path(folder) / "run.log")
         figures = POSTS[args.bench](Path(folder))
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
