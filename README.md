@@ -136,9 +136,10 @@ the swing bench from 1 to 6 mV at tt, and `make datasheet` the datasheet's table
 the last sign-off run (`doc/datasheet_figures.rst` and `doc/plots/`). CI runs `.ci/run`, which does
 the same as `make setup` and `make check` with an empty HOME.
 
-A whole `.ci/run` on a fresh clone of the six-segment core took 471 s (7.9 minutes) of wall time
-on 8 cores, with an empty HOME: 5 s for `signoff run signoff/pr_core.toml` and 454 s for
-`signoff run signoff/turtau.toml`, of which 366 s were the spec rows and 87 s the three planted
-faults of that configuration; both printed SIGNOFF PASS. The model bench takes about 2 minutes a
+A whole `.ci/run` on a fresh clone took 806 s (13.4 minutes) of wall time on 8 cores, with an empty
+HOME: 7 s for `signoff run signoff/pr_core.toml` (SIGNOFF PASS) and 782 s for
+`signoff run signoff/turtau.toml`, of which 603 s were the spec rows and 178 s the three planted
+faults. It printed SIGNOFF OPEN, because the input-range shift over mismatch is unmet and listed in
+`signoff/pending`; every other row was met and every fault caught. The model bench takes about 2 minutes a
 corner, most of it in the operating points that each AC run repeats. Every bench but `noise` uses ngspice's KLU solver, which cut one
 operating point at ss_cold from about 6 minutes to 10 s.
