@@ -197,8 +197,8 @@ ramp, until the signal stays within 10 mV of its operating point.
      - 3.79 s
 
 The model gives 3.25 s for the +300 mV step at tt (``make record``, one fit at 27 C), against 3.65 s
-on transistors. After the power-up records the electrodes sit at 0.9 V from the start, so the OTA
-inputs are pulled up with the supply and take 11 to 30 s more to return.
+on transistors. In the power-up records the electrodes sit at 0.9 V from the start, and the OTA
+inputs come within 10 mV of their operating points 11 to 30 s after the ramp.
 
 Supply rejection, input impedance and distortion
 ------------------------------------------------
@@ -248,8 +248,9 @@ follows vcm. Figures are input-referred, on transistors with the extracted core 
      - 9.08 / 0.187 GOhm
      - 97.4 / 2.21 GOhm
 
-At 50 Hz inp looks like 0.61 pF and inn like 19.4 pF at tt, because inn carries the Miller-multiplied
-C2. The THD of out for the rated tone (5 mV peak, 4 mV at 1.62 V, harmonics 2 to 10) is 0.37 to
+At 50 Hz inp looks like 0.61 pF and inn like 19.4 pF at tt. inn sees C1 into the - input, which the
+feedback holds at a virtual ground, while inp sees C1 in series with C2 and the OTA's input
+capacitance. The THD of out for the rated tone (5 mV peak, 4 mV at 1.62 V, harmonics 2 to 10) is 0.37 to
 0.91% at 10 Hz (0.71% at tt, 0.91% at fs_hot) and 0.09 to 0.23% at 100 Hz (``thd`` bench of the
 sign-off, rows of at most 1%).
 

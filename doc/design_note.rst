@@ -903,7 +903,7 @@ Recovery on transistors
 
 A 300 mV step on one electrode drives out to a rail. It stays there until chain n brings the -
 input up to the + input (2.7 s at tt, 3.9 to 4.9 s at ss_cold). Out then returns to within 10 mV
-of its operating point in under a second (3.65 s after a +300 mV step at tt, 6.25 s after -300 mV
+of its operating point 0.9 to 1.3 s later (3.65 s after a +300 mV step at tt, 6.25 s after -300 mV
 at ss_cold). Both inputs are still 0.13 to 0.28 V off at that moment, and they relax together with
 (C1 + C2) R, so they take 28 to 40 s to come within 10 mV. After power-up, out settles 0.2 to 0.9 s
 after a 1 ms ramp and 2.4 to 3.8 s after a 100 ms ramp. These are 60 s transients of the whole IP
