@@ -294,3 +294,12 @@ the spread is the mismatch of each segment's two groups, not the followers. Nine
 to -64 to +88 uV (schematic). Drawn, that core's m lines added about 20 fF a node, and the shift
 moved to -43 uV nominal and -119 to +38 uV over the samples (extracted). Fix, not yet built: a
 nine-section model and m lines kept short or shielded in the next drawing of the core.
+
+Source-current floor voided the start-up fault
+----------------------------------------------
+
+The floor of 5 pA on the source current, applied to every post, also ran on the start-up bench.
+With the start-up injector tied off the run ends with the source stopped, so the post refused the
+run instead of printing the late t_on, and the planted fault was no longer caught (clean-clone
+sign-off run). The start-up and supply benches start from a supply ramp and judge the start
+themselves, so the floor now applies only to the benches that start from an operating point.
