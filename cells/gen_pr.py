@@ -4,17 +4,22 @@ import argparse
 import importlib.util
 import os
 
-SEGMENTS = 6
+SEGMENTS = 9
 GROUP_UNITS = 3
-REF_UNITS = 8
+REF_UNITS = 6
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET_W, PFET_L = 0.42, 1.5
 NFET_W, NFET_L = 0.5, 20.0
+CASCODE_L = 0.5
 
-# diffusion lengths (um): contacted end, uncontacted shared inner
-CONTACTED_DIFF = 0.29
+# diffusion lengths (um) as drawn: a unit's contacted outer end, its contacted middle end, the
+# bare diffusion shared inside a strip, P_REF's contacts (shared in pairs) and a follower's ends
+OUTER_DIFF = 0.28
+MIDDLE_DIFF = 0.30
 UNCONTACTED_DIFF = 0.21
+REF_DIFF = 0.28
+NFET_END_DIFF = 0.30
 
 LAYOUT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout", "pr_core.py")
 
@@ -36,9 +41,9 @@ def chain_ports(n, prefix):
 
 def pfet(name, drain, gate, source, body, drain_end, source_end):
     """One pseudo-resistor unit; an end diffusion is contacted, an inner one is shared and bare."""
-    def junction(end):
-        if end:
-            return CONTACTED_DIFF * PFET_W, 2 * (CONTACTED_DIFF + PFET_W)
+    def junction(length):
+        if length:
+            return length * PFET_W, 2 * (length + PFET_W)
         return UNCONTACTED_DIFF * PFET_W / 2, UNCONTACTED_DIFF + PFET_W
     ad, pd = junction(drain_end)
     as_, ps = junction(source_end)
@@ -46,17 +51,23 @@ def pfet(name, drain, gate, source, body, drain_end, source_end):
             f" ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}")
 
 
-def nfet(name, drain, gate, source, body):
-    area = round(NFET_W * CONTACTED_DIFF, 4)
-    perimeter = round(2 * (NFET_W + CONTACTED_DIFF), 4)
-    return (f"X{name} {drain} {gate} {source} {body} {NFET} w={NFET_W} l={NFET_L}"
-            f" ad={area} as={area} pd={perimeter} ps={perimeter}")
+def nfet(name, drain, gate, source, body, length, drain_end, source_end):
+    """One follower device; its end diffusion is contacted, the one shared with its cascode is bare."""
+    def junction(end):
+        if end:
+            return round(NFET_W * NFET_END_DIFF, 4), round(2 * (NFET_W + NFET_END_DIFF), 4)
+        return round(UNCONTACTED_DIFF * NFET_W / 2, 4), round(UNCONTACTED_DIFF + NFET_W, 4)
+    ad, pd = junction(drain_end)
+    as_, ps = junction(source_end)
+    return (f"X{name} {drain} {gate} {source} {body} {NFET} w={NFET_W} l={length}"
+            f" ad={ad} as={as_} pd={pd} ps={ps}")
 
 
 def group(label, outer, inner, gate, units):
     """Series units from the outer terminal, which holds the well, to the segment's middle node."""
     nodes = [outer] + [f"{label.lower()}_{k}" for k in range(1, units)] + [inner]
-    return [pfet(f"{label}{k + 1}", nodes[k + 1], gate, nodes[k], outer, k == units - 1, k == 0)
+    return [pfet(f"{label}{k + 1}", nodes[k + 1], gate, nodes[k], outer,
+                 MIDDLE_DIFF if k == units - 1 else 0, OUTER_DIFF if k == 0 else 0)
             for k in range(units)]
 
 
@@ -67,10 +78,10 @@ def core_text(args):
 
     lines.append(f"* P_REF, {args.ref_units} units in parallel, gate and drain at vss, well at vref")
     lines.append(f"* {args.ref_units} units against {args.units} a group set S_ref/S_group = "
-                 f"{args.ref_units * args.units}; drains shared in pairs")
+                 f"{args.ref_units * args.units}; drains and sources shared in pairs")
     for k in range(args.ref_units):
-        ad, pd = CONTACTED_DIFF * PFET_W / 2, CONTACTED_DIFF + PFET_W
-        as_, ps = CONTACTED_DIFF * PFET_W, 2 * (CONTACTED_DIFF + PFET_W)
+        ad = as_ = REF_DIFF * PFET_W / 2
+        pd = ps = REF_DIFF + PFET_W
         lines.append(f"XREF{k + 1} vss vss vref vref {PFET} w={PFET_W} l={PFET_L}"
                      f" ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}")
 
@@ -84,10 +95,16 @@ def core_text(args):
             lines.append("* 0.42/1.5 um units keep the wells small for the 70 C leakage")
             lines += group(f"{tag}A", ends[i], middle[i], gate[i], args.units)
             lines += group(f"{tag}B", ends[i + 1], middle[i], gate[i], args.units)
-            lines.append("* follower, g = m - vref: ND1 under ND2, each in its own p-well")
+            sink, drain = f"{chain}x{i + 1}", f"{chain}y{i + 1}"
+            lines.append("* follower, g = m - vref: ND1 under ND2, each with its cascode in its own p-well")
             lines.append("* one 0.5/20 um unit each: the longest bin that passes at ss, smallest p-well")
-            lines.append(nfet(f"{tag}ND1", gate[i], "vref", "vss", "vss"))
-            lines.append(nfet(f"{tag}ND2", "vdd", middle[i], gate[i], gate[i]))
+            lines.append(nfet(f"{tag}ND1", sink, "vref", "vss", "vss", NFET_L, False, True))
+            lines.append(nfet(f"{tag}ND2", drain, middle[i], gate[i], gate[i], NFET_L, False, True))
+            lines.append("* cascodes on the same strips: ND1's drain and ND2's drain-source voltage stay put")
+            lines.append("* as m swings, so V_GS of ND2 no longer moves with m. 0.5 um has 40 times ND1's")
+            lines.append("* W/L, which leaves about 0.1 V across ND1 and ND2, and both pairs match.")
+            lines.append(nfet(f"{tag}NC1", gate[i], "vref", sink, "vss", CASCODE_L, True, False))
+            lines.append(nfet(f"{tag}NC2", "vdd", middle[i], drain, gate[i], CASCODE_L, True, False))
     lines.append(".ends pr_core")
     return "\n".join(lines) + "\n"
 
@@ -134,7 +151,7 @@ def wells_text(args, wells):
         area, perimeter = shape(well)
         lines.append(f"Dnw{i} vss {node} sky130_fd_pr__model__parasitic__diode_ps2nw area={area:.2f} pj={perimeter:.2f}")
     lines.append("")
-    lines.append("* follower p-wells in the deep n-well at vdd: ND2's at g, ND1's at vss")
+    lines.append("* follower p-wells in the deep n-well at vdd: ND2 and NC2's at g, ND1 and NC1's at vss")
     for i, nd1, nd2 in pwells:
         area, perimeter = shape(nd2)
         lines.append(f"Dpwg{i} {gate[i - 1]} vdd sky130_fd_pr__model__parasitic__diode_pw2dn"
@@ -149,7 +166,7 @@ def wells_text(args, wells):
 def block_text(args, wells):
     n = args.segments
     p_nodes, n_nodes = chain_ports(n, "p"), chain_ports(n, "n")
-    ref, dnw = shape(wells["ref"]), shape(wells["followers"])
+    ref = shape(wells["ref"])
     lines = [HEADER.format(n=n),
              "* the drawn core with the well diodes one level up; chain p runs from vcm to the OTA's + input,",
              "* chain n from out to its - input",
@@ -159,8 +176,11 @@ def block_text(args, wells):
              f"Xwells_n na nb vdd vss {' '.join(n_nodes[2:])} pr_wells",
              "* P_REF's n-well at vref",
              f"Dw_ref vss vref sky130_fd_pr__model__parasitic__diode_ps2nw area={ref[0]:.2f} pj={ref[1]:.2f}",
-             "* the followers' deep n-well and the dummy rows' n-wells, all at vdd",
-             f"Xdnw vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw[0]:.2f} perim={dnw[1]:.2f}"]
+             "* each chain's followers in a deep n-well, and the dummy rows' n-wells, all at vdd"]
+    for chain in CHAINS:
+        area, perimeter = shape(wells[f"followers_{chain}"])
+        lines.append(f"Xdnw_{chain} vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn"
+                     f" area={area:.2f} perim={perimeter:.2f}")
     for side in ("top", "bottom"):
         area, perimeter = shape(wells[f"dummy_{side}"])
         lines.append(f"Dw_dummy_{side} vss vdd sky130_fd_pr__model__parasitic__diode_ps2nw"

@@ -2,6 +2,7 @@
 """Draws the pseudo-resistor core pr_core for SKY130 and writes build/gds/pr_core.gds."""
 import argparse
 import os
+from contextlib import contextmanager
 
 GRID = 0.005
 CELL = "pr_core"
@@ -18,8 +19,9 @@ LABEL_LAYERS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 # devices
 PFET_W, PFET_L = 0.42, 1.5
 NFET_W, NFET_L = 0.5, 20.0
+CASCODE_L = 0.5
 GROUP_UNITS = 3
-REF_UNITS = 8
+REF_UNITS = 6
 DUMMY_L = 0.15
 
 # diffusion lengths along a strip
@@ -37,6 +39,7 @@ ENDCAP = 0.13
 POLY_TO_DIFF = 0.075
 BAR_GAP = 0.16  # puts the comb's contacts 0.235 from the p-diffusion
 BAR_H = 0.33
+BAR_POLY_W = 0.17
 LICON = 0.17
 MCON = 0.17
 VIA = 0.15
@@ -46,49 +49,41 @@ NWELL_MIN = 0.84
 NWELL_SPACE = 1.27
 IMPLANT_ENCLOSURE = 0.125
 STRIP_SPACE = 0.47  # two strips in one well: their gate endcaps end 0.21 apart
+LI_SPACE = 0.17
 
 # p-well holes in the deep n-well
-# A hole is an n-well space, so it is 1.27 wide although the nfet needs only 1.18. The 20 um
-# nfet gets a p-tap at each end, because every n-diffusion must lie within 15 um of one.
-PWELL_HOLE_MIN = 1.27
+# The 20 um nfet gets a p-tap at each end, because every n-diffusion must lie within 15 um of
+# one, and a tap rail along each side.
 DNW_HOLE_ENCLOSURE = 1.03
 DNW_NWELL_OVERLAP = 0.40
-DNW_HOLE_SPACE = 0.84
 DNW_TO_NWELL = 4.5
 PTAP_TO_NWELL = 0.13
 TAP_TO_DIFF = 0.27
+BAR_OVERLAP = 0.25
+POLY_TO_TAP = 0.055
+RAIL_W = 0.15
+PAD_TO_RAIL = 0.35  # a poly contact keeps 0.235 from p+ diffusion
+# Magic grows each hole's taps by 0.13 and closes gaps of up to 0.84 when it paints the p-well,
+# so two holes 0.84 apart end to end would merge across the n-well strip between them.
+DNW_HOLE_SPACE = 0.86
+# a follower's gate contact sits beside its diffusion, 0.19 from it
+GATE_PAD_U = NFET_W / 2 + 0.19 + LICON / 2
+# NC2's drain and NC1's drain leave their holes sideways, on li, to this offset
+DRAIN_EXIT_U = 0.6
+RAIL_U = NFET_W / 2 + POLY_TO_DIFF + BAR_POLY_W + POLY_TO_TAP
+HOLE_W = 2 * (RAIL_U + RAIL_W + PTAP_TO_NWELL)
 
-TRACK_W = 0.32
-TRACK_PITCH = 0.62
-LINE3_W = 0.40
-# 0.75 keeps all 26 follower lines of six segments within the 20 um gates of the p-well holes
-LINE3_PITCH = 0.75
+# wires
+M_LINE_W = 0.17
+G_LINE_W = 0.23
+BODY_LINE_W = 0.30
+SUPPLY3_W = 0.40
+SUPPLY3_PITCH = 1.0
+BUS_W = 0.40
+BUS_PITCH = 0.9
 
 CHAINS = ("p", "n")
-SEGMENTS = 6
-
-# rows from the top; a chain well holds the groups whose outer terminal is its node, and P_REF
-# sits halfway down so that both chains' middle segments lie beside it
-def chain_rows():
-    nodes = ["a"] + [f"n{i}" for i in range(1, SEGMENTS)] + ["b"]
-    rows = []
-    for k, node in enumerate(nodes):
-        if k == (len(nodes) + 1) // 2:
-            rows.append(("ref",))
-        for chain in CHAINS:
-            groups = []
-            if k > 0:
-                groups.append((chain, k, "B"))
-            if k < SEGMENTS:
-                groups.append((chain, k + 1, "A"))
-            rows.append(("chain", f"{chain}{node}", groups))
-    return [("dummy", "top")] + rows + [("dummy", "bottom")]
-
-
-ROWS = chain_rows()
-
-TRACK_NETS = ["vdd", "vss", "vref"] + [f"{c}{kind}{i}" for c in CHAINS for kind in "mg"
-                                        for i in range(1, SEGMENTS + 1)]
+SEGMENTS = 9
 
 
 def snap(value):
@@ -96,8 +91,7 @@ def snap(value):
 
 
 def chain_nodes(chain):
-    ends = [f"{chain}a"] + [f"{chain}n{i}" for i in range(1, SEGMENTS)] + [f"{chain}b"]
-    return ends
+    return [f"{chain}a"] + [f"{chain}n{i}" for i in range(1, SEGMENTS)] + [f"{chain}b"]
 
 
 def group_nets(chain, segment, group):
@@ -107,33 +101,50 @@ def group_nets(chain, segment, group):
 
 
 class Drawing:
+    """Rectangles, labels and wells, drawn through a stack of frames (shift, axis swap, mirror)."""
+
     def __init__(self):
         self.shapes = []
         self.labels = []
         self.wells = []
-        self.points = {}
+        self.frames = [(1, 0, 0, 1, 0.0, 0.0)]
+
+    @contextmanager
+    def frame(self, x=0.0, y=0.0, swap=False, mirror=False):
+        """Local x runs along the parent's y when swap is set; mirror flips the parent's x."""
+        a, b, c, dd = (0, 1, 1, 0) if swap else (1, 0, 0, 1)
+        if mirror:
+            a, b = -a, -b
+        pa, pb, pc, pd, px, py = self.frames[-1]
+        self.frames.append((pa * a + pb * c, pa * b + pb * dd, pc * a + pd * c, pc * b + pd * dd,
+                            pa * x + pb * y + px, pc * x + pd * y + py))
+        try:
+            yield
+        finally:
+            self.frames.pop()
+
+    def map(self, x, y):
+        a, b, c, dd, ox, oy = self.frames[-1]
+        return snap(a * x + b * y + ox), snap(c * x + dd * y + oy)
+
+    def box(self, x0, y0, x1, y1):
+        (ax, ay), (bx, by) = self.map(x0, y0), self.map(x1, y1)
+        return (min(ax, bx), min(ay, by), max(ax, bx), max(ay, by))
 
     def rect(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.shapes.append((layer, x0, y0, x1, y1))
-        return (x0, y0, x1, y1)
+        box = self.box(x0, y0, x1, y1)
+        self.shapes.append((layer, *box))
+        return box
 
     def square(self, layer, x, y, size):
         return self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def pin(self, layer, net, x, y, size=0.2):
-        self.rect_pin(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-        self.labels.append((net, layer, snap(x), snap(y)))
-
-    def rect_pin(self, layer, x0, y0, x1, y1):
-        self.shapes.append(("pin:" + layer, snap(x0), snap(y0), snap(x1), snap(y1)))
+        self.shapes.append(("pin:" + layer, *self.box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)))
+        self.labels.append((net, layer, *self.map(x, y)))
 
     def well(self, name, kind, node, box):
         self.wells.append((name, kind, node, box))
-
-    def connect(self, net, x, y):
-        self.points.setdefault(net, []).append((snap(x), snap(y)))
 
     # contacts
     def licon(self, x, y):
@@ -156,7 +167,7 @@ class Drawing:
     def via2(self, x, y):
         self.square("met2", x, y, 0.37)
         self.square("via2", x, y, VIA2)
-        self.square("met3", x, y, LINE3_W)
+        self.square("met3", x, y, SUPPLY3_W)
 
     def stack(self, x, y):
         """li to metal 3 at one spot."""
@@ -168,6 +179,14 @@ class Drawing:
 def hstrip(d, y, x_left, x_right):
     """li strip over a row of contacts at height y."""
     d.rect("li", x_left - 0.08, y - LICON / 2, x_right + 0.08, y + LICON / 2)
+
+
+def hline(d, layer, y, x0, x1, width):
+    d.rect(layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def vline(d, layer, x, y0, y1, width):
+    d.rect(layer, x - width / 2, y0, x + width / 2, y1)
 
 
 # chain strip: tap | stub | dummy | contact | gates | contact, then a dummy poly past the end
@@ -197,6 +216,7 @@ def chain_strip_x(xs):
 CHAIN_STRIP_LEN = chain_strip_x(0)["end"]
 REF_STRIP_LEN = 2 * (TAP_LEN + STUB_LEN + DUMMY_L) + (REF_UNITS + 1) * CONTACT_LEN + REF_UNITS * PFET_L
 DUMMY_STRIP_LEN = 2 * (TAP_LEN + END_CONTACT_LEN) + (GROUP_UNITS - 1) * CONTACT_LEN + GROUP_UNITS * PFET_L
+DOUBLE_ROW_H = 2 * PFET_W + STRIP_SPACE + 2 * NWELL_ENCLOSURE
 
 
 def gate_poly(d, gates, yd, bar):
@@ -245,36 +265,74 @@ def chain_strip(d, xs, yd, bar, chain, segment, group):
     d.licon(x_contact, yc)
     hstrip(d, yc, xs + 0.06, x_contact + LICON / 2)
 
-    # middle terminal, with the dummy poly beyond the diffusion tied to it
+    # middle terminal on li only, tied to the dummy poly beyond the diffusion
     x_contact = strip["contact_right"][0] + 0.055 + LICON / 2
+    x_middle = sum(strip["dummy_right"]) / 2
     d.licon(x_contact, yc)
-    hstrip(d, yc, x_contact - LICON / 2, sum(strip["dummy_right"]) / 2 + LICON / 2)
-    d.mcon(x_contact, yc)
-    d.connect(middle, x_contact, yc)
+    hstrip(d, yc, x_contact - LICON / 2, x_middle + LICON / 2)
 
     # gate comb, contacted over the last unit
     x_gate = sum(strip["gates"][-1]) / 2
     d.poly_contact(x_gate, bar_y)
     hstrip(d, bar_y, x_gate - LICON / 2, x_gate + LICON / 2)
     d.mcon(x_gate, bar_y)
-    d.connect(gate, x_gate, bar_y)
-    return outer
+    return outer, {"yc": yc, "bar_y": bar_y, "x_gate": x_gate, "x_middle": x_middle}
 
 
-def chain_row(d, yb, node, groups):
-    xs = -CHAIN_STRIP_LEN / 2
-    if len(groups) == 1:
-        height = NWELL_MIN
-        diffs = [yb + (height - PFET_W) / 2]
-        bars = [1]
-    else:
-        height = 2 * PFET_W + STRIP_SPACE + 2 * NWELL_ENCLOSURE
+# rows of a column from the top: the chain's boundary nodes in order, between two dummy rows
+def column_rows():
+    nodes = ["a"] + [f"n{i}" for i in range(1, SEGMENTS)] + ["b"]
+    rows = [("dummy", "top")]
+    for k, node in enumerate(nodes):
+        groups = []
+        if k > 0:
+            groups.append((k, "B"))
+        if k < SEGMENTS:
+            groups.append((k + 1, "A"))
+        rows.append(("chain", node, groups))
+    return rows + [("dummy", "bottom")]
+
+
+ROWS = column_rows()
+
+
+def row_height(row):
+    if row[0] == "chain" and len(row[2]) == 2:
+        return DOUBLE_ROW_H
+    return NWELL_MIN
+
+
+def row_bottoms():
+    """Bottom of every row, the array centred on y = 0."""
+    total = sum(row_height(r) for r in ROWS) + (len(ROWS) - 1) * NWELL_SPACE
+    y = total / 2
+    bottoms = []
+    for row in ROWS:
+        y -= row_height(row)
+        bottoms.append(snap(y))
+        y -= NWELL_SPACE
+    return bottoms
+
+
+def chain_row(d, xs, yb, chain, node, groups):
+    """One boundary node's well: group B of the segment above (upper strip, comb above) and group A
+    of the segment below (lower strip, comb below); an end row holds one of them."""
+    if len(groups) == 2:
+        height = DOUBLE_ROW_H
         lower = yb + NWELL_ENCLOSURE
         diffs = [lower + PFET_W + STRIP_SPACE, lower]
         bars = [1, -1]
-    for (chain, segment, group), yd, bar in zip(groups, diffs, bars):
-        outer = chain_strip(d, xs, yd, bar, chain, segment, group)
-        assert outer == node
+    else:
+        height = NWELL_MIN
+        if groups[0][1] == "B":
+            diffs, bars = [yb + height - NWELL_ENCLOSURE - PFET_W], [1]
+        else:
+            diffs, bars = [yb + NWELL_ENCLOSURE], [-1]
+    strips = {}
+    for (segment, group), yd, bar in zip(groups, diffs, bars):
+        outer, info = chain_strip(d, xs, yd, bar, chain, segment, group)
+        assert outer == f"{chain}{node}"
+        strips[(segment, group)] = info
 
     # a butted tap on each strip, implants merged across the pair
     low, high = min(diffs), max(diffs) + PFET_W
@@ -288,19 +346,24 @@ def chain_row(d, yb, node, groups):
     d.rect("li", x_tap - LICON / 2, low + PFET_W / 2 - LICON / 2, x_tap + LICON / 2, high - PFET_W / 2 + LICON / 2)
     y_pin = diffs[0] + PFET_W / 2
     d.mcon(x_tap, y_pin)
-    d.pin("met1", node, x_tap, y_pin)
+    d.pin("met1", f"{chain}{node}", x_tap, y_pin)
 
     box = d.rect("nwell", xs - NWELL_ENCLOSURE, yb, xs + CHAIN_STRIP_LEN + NWELL_ENCLOSURE, yb + height)
-    d.well(node, "nwell", node, box)
-    return height
+    d.well(f"{chain}{node}", "nwell", f"{chain}{node}", box)
+    return strips
 
 
 def ref_row(d, yb):
-    """P_REF: eight units with shared drains at vss, sources and well at vref."""
+    """P_REF: its units in one strip at x = 0, drains shared at vss, sources and well at vref.
+
+    Both ends are sources when the count is even. With an odd count the right end is a drain,
+    which ends the diffusion with a bare dummy poly, since a butted tap there would short it to vref."""
     height = NWELL_MIN
     yd = yb + (height - PFET_W) / 2
     yc = yd + PFET_W / 2
-    xs = -REF_STRIP_LEN / 2
+    odd = REF_UNITS % 2 == 1
+    length = REF_STRIP_LEN - (TAP_LEN + STUB_LEN + DUMMY_L - POLY_TO_DIFF - DUMMY_L) * odd
+    xs = -length / 2
     x = xs
     d.rect("tap", x, yd, x + TAP_LEN, yd + PFET_W)
     x += TAP_LEN
@@ -315,33 +378,47 @@ def ref_row(d, yb):
         if k < REF_UNITS:
             fingers.append((x, x + PFET_L))
             x += PFET_L
-    fingers.append((x, x + DUMMY_L))
-    x += DUMMY_L + STUB_LEN
-    diff_right = x
-    d.rect("tap", x, yd, x + TAP_LEN, yd + PFET_W)
-    x_end = x + TAP_LEN
+    if odd:
+        diff_right = x
+        fingers.append((x + POLY_TO_DIFF, x + POLY_TO_DIFF + DUMMY_L))
+        x_end = x + POLY_TO_DIFF + DUMMY_L
+        well_right = diff_right + NWELL_ENCLOSURE
+    else:
+        fingers.append((x, x + DUMMY_L))
+        x += DUMMY_L + STUB_LEN
+        diff_right = x
+        d.rect("tap", x, yd, x + TAP_LEN, yd + PFET_W)
+        x_end = x + TAP_LEN
+        well_right = x_end + NWELL_ENCLOSURE
 
     d.rect("diff", diff_left, yd, diff_right, yd + PFET_W)
-    d.rect("psdm", diff_left, yd - IMPLANT_ENCLOSURE, diff_right, yd + PFET_W + IMPLANT_ENCLOSURE)
-    for x0, x1 in ((xs - IMPLANT_ENCLOSURE, diff_left), (diff_right, x_end + IMPLANT_ENCLOSURE)):
-        d.rect("nsdm", x0, yd - IMPLANT_ENCLOSURE, x1, yd + PFET_W + IMPLANT_ENCLOSURE)
+    d.rect("psdm", diff_left, yd - IMPLANT_ENCLOSURE, diff_right + IMPLANT_ENCLOSURE * odd, yd + PFET_W + IMPLANT_ENCLOSURE)
+    d.rect("nsdm", xs - IMPLANT_ENCLOSURE, yd - IMPLANT_ENCLOSURE, diff_left, yd + PFET_W + IMPLANT_ENCLOSURE)
+    if not odd:
+        d.rect("nsdm", diff_right, yd - IMPLANT_ENCLOSURE, x_end + IMPLANT_ENCLOSURE, yd + PFET_W + IMPLANT_ENCLOSURE)
     bar_y = gate_poly(d, fingers[1:-1], yd, 1)
     for span in (fingers[0], fingers[-1]):
         dummy_gate(d, span, yd, 1, bar_y)
 
-    # butted taps and stubs at both ends are vref, so the end dummies are shorted
-    x_tap_left, x_tap_right = xs + 0.06 + LICON / 2, x_end - 0.06 - LICON / 2
+    # butted tap and stub at the left end are vref, so the end dummy is shorted
+    x_tap_left = xs + 0.06 + LICON / 2
     x_stub_left = diff_left + 0.06 + LICON / 2
-    x_stub_right = diff_right - 0.06 - LICON / 2
     first, last = sum(contacts[0]) / 2, sum(contacts[-1]) / 2
-    for x in (x_tap_left, x_stub_left, x_stub_right, x_tap_right):
+    for x in (x_tap_left, x_stub_left):
         d.licon(x, yc)
     hstrip(d, yc, x_tap_left - LICON / 2, first + LICON / 2)
-    hstrip(d, yc, last - LICON / 2, x_tap_right + LICON / 2)
+    if odd:
+        hstrip(d, yc, last - LICON / 2, sum(fingers[-1]) / 2 + LICON / 2)
+    else:
+        x_tap_right, x_stub_right = x_end - 0.06 - LICON / 2, diff_right - 0.06 - LICON / 2
+        d.licon(x_tap_right, yc)
+        d.licon(x_stub_right, yc)
+        hstrip(d, yc, last - LICON / 2, x_tap_right + LICON / 2)
 
     # sources down to the vref line, drains up over the comb to the vss line
     y_vref = yd - 0.30
     y_vss = bar_y + 0.335
+    sources, drains = [], []
     for k, (x0, x1) in enumerate(contacts):
         x = (x0 + x1) / 2
         d.licon(x, yc)
@@ -349,26 +426,26 @@ def ref_row(d, yb):
             top = yc + LICON / 2 + (0.08 if 0 < k < REF_UNITS else 0)
             d.rect("li", x - LICON / 2, y_vref - 0.115, x + LICON / 2, top)
             d.mcon(x, y_vref, pad=False)
+            sources.append(x)
         else:
             d.rect("li", x - LICON / 2, yc - LICON / 2 - 0.08, x + LICON / 2, y_vss + 0.115)
-            d.poly_contact(x, bar_y)
+            if k < REF_UNITS:
+                d.poly_contact(x, bar_y)
             d.mcon(x, y_vss, pad=False)
-    d.rect("met1", first - 0.145, y_vref - 0.115, last + 0.145, y_vref + 0.115)
-    d.rect("met1", sum(contacts[1]) / 2 - 0.145, y_vss - 0.115, sum(contacts[-2]) / 2 + 0.145, y_vss + 0.115)
-    d.connect("vref", last, y_vref)
-    d.connect("vss", sum(contacts[-2]) / 2, y_vss)
+            drains.append(x)
+    hline(d, "met1", y_vref, sources[0] - 0.145, sources[-1] + 0.145, 0.23)
+    hline(d, "met1", y_vss, drains[0] - 0.145, drains[-1] + 0.145, 0.23)
 
-    box = d.rect("nwell", xs - NWELL_ENCLOSURE, yb, x_end + NWELL_ENCLOSURE, yb + height)
+    box = d.rect("nwell", xs - NWELL_ENCLOSURE, yb, well_right, yb + height)
     d.well("ref", "nwell", "vref", box)
-    return height
+    return {"vref": (sources[0], y_vref), "vss": (drains[-1], y_vss), "top": y_vss + 0.115}
 
 
-def dummy_row(d, yb, side):
-    """A row of shorted dummies at vdd in its own well, every diffusion contacted."""
+def dummy_strip(d, xs, yb, side):
+    """A strip of shorted dummies at vdd, every diffusion contacted; its well is drawn by the caller."""
     height = NWELL_MIN
     yd = yb + (height - PFET_W) / 2
     yc = yd + PFET_W / 2
-    xs = -DUMMY_STRIP_LEN / 2
     bar = 1 if side == "top" else -1
     x = xs + TAP_LEN
     contacts = [(x, x + END_CONTACT_LEN)]
@@ -404,240 +481,347 @@ def dummy_row(d, yb, side):
         if 0 < k < len(centres) - 1:
             d.poly_contact(x, bar_y)
         d.mcon(x, y_line, pad=False)
-    d.rect("met1", centres[0] - 0.145, y_line - 0.115, centres[-1] + 0.145, y_line + 0.115)
-    d.connect("vdd", centres[-1], y_line)
-
-    box = d.rect("nwell", xs - NWELL_ENCLOSURE, yb, x_end + NWELL_ENCLOSURE, yb + height)
-    d.well(f"dummy_{side}", "nwell", "vdd", box)
-    return height
+    hline(d, "met1", y_line, centres[0] - 0.145, centres[-1] + 0.145, 0.23)
+    return {"y_line": y_line, "x_ends": (centres[0], centres[-1]), "right": x_end}
 
 
-def row_height(row):
-    if row[0] == "chain" and len(row[2]) == 2:
-        return 2 * PFET_W + STRIP_SPACE + 2 * NWELL_ENCLOSURE
-    return NWELL_MIN
+# followers: per segment one row of two p-well holes in the chain's deep n-well at vdd, lying
+# along x. A hole is drawn in its own frame: u across (local x), v along the device from the
+# end nearest the array (local y).
+def hole_stack(role):
+    if role == "nd2":
+        # ND2's source and tap (g) at the near end, its gate (m) next
+        return [("tap", TAP_LEN), ("source", END_CONTACT_LEN), ("gate", NFET_L), ("inner", GAP_LEN),
+                ("cascode", CASCODE_L), ("drain", END_CONTACT_LEN), ("gap", TAP_TO_DIFF), ("tap_far", FAR_TAP_LEN)]
+    # NC1's drain (g) at the near end
+    return [("tap_far", FAR_TAP_LEN), ("gap", TAP_TO_DIFF), ("drain", END_CONTACT_LEN), ("cascode", CASCODE_L),
+            ("inner", GAP_LEN), ("gate", NFET_L), ("source", END_CONTACT_LEN), ("tap", TAP_LEN)]
 
 
-def draw_array(d):
-    total = sum(row_height(r) for r in ROWS) + (len(ROWS) - 1) * NWELL_SPACE
-    y = total / 2
-    for row in ROWS:
-        y -= row_height(row)
-        if row[0] == "chain":
-            chain_row(d, y, row[1], row[2])
-        elif row[0] == "ref":
-            ref_row(d, y)
-        else:
-            dummy_row(d, y, row[1])
-        y -= NWELL_SPACE
-    return total
+HOLE_LEN = 2 * PTAP_TO_NWELL + sum(length for _, length in hole_stack("nd2"))
 
 
-# followers: ND1 and ND2 of each segment in p-well holes of one deep n-well at vdd
-def follower_hole(d, xc, hb, role, y_gate):
-    """One nfet in its isolated p-well; ND1 has its source at the bottom, ND2 at the top."""
-    hw = PWELL_HOLE_MIN
-    width = NFET_W
-    xl, xr = xc - width / 2, xc + width / 2
-    y = hb + PTAP_TO_NWELL
-    if role == "nd1":
-        stack = [("tap", TAP_LEN), ("source", END_CONTACT_LEN), ("gate", NFET_L), ("drain", END_CONTACT_LEN),
-                 ("gap", TAP_TO_DIFF), ("tap_far", FAR_TAP_LEN)]
-    else:
-        stack = [("tap_far", FAR_TAP_LEN), ("gap", TAP_TO_DIFF), ("drain", END_CONTACT_LEN), ("gate", NFET_L),
-                 ("source", END_CONTACT_LEN), ("tap", TAP_LEN)]
+def follower_hole(d, role, pad_from_gate_end):
+    """One nfet and its cascode on a strip in an isolated p-well, tapped at both ends and along both sides.
+
+    Both gates are joined by a poly bar at -u; the gate contact sits at +u, pad_from_gate_end from the
+    long gate's end nearest the array (nd2) or farthest from it (nd1)."""
+    half = NFET_W / 2
     spans = {}
-    for name, length in stack:
-        spans[name] = (y, y + length)
-        y += length
-    top = y + PTAP_TO_NWELL
-    diff_low = min(spans["source"][0], spans["drain"][0])
-    diff_high = max(spans["source"][1], spans["drain"][1])
-    d.rect("diff", xl, diff_low, xr, diff_high)
-    for name in ("tap", "tap_far"):
-        d.rect("tap", xl, spans[name][0], xr, spans[name][1])
-    # implants split halfway across the gap between drain and far tap
-    gap = spans["gap"]
-    split = (gap[0] + gap[1]) / 2
-    e = IMPLANT_ENCLOSURE
-    if role == "nd1":
-        d.rect("psdm", xl - e, spans["tap"][0] - e, xr + e, spans["tap"][1])
-        d.rect("nsdm", xl - e, spans["tap"][1], xr + e, split)
-        d.rect("psdm", xl - e, split, xr + e, spans["tap_far"][1] + e)
-    else:
-        d.rect("psdm", xl - e, spans["tap_far"][0] - e, xr + e, split)
-        d.rect("nsdm", xl - e, split, xr + e, spans["tap"][0])
-        d.rect("psdm", xl - e, spans["tap"][0], xr + e, spans["tap"][1] + e)
+    v = PTAP_TO_NWELL
+    for name, length in hole_stack(role):
+        spans[name] = (v, v + length)
+        v += length
+    tap_first = role == "nd2"
 
-    gate = spans["gate"]
-    d.rect("poly", xl - ENDCAP, gate[0], xr + ENDCAP, gate[1])
-    side = -1 if role == "nd1" else 1
-    x_pad = xc + side * (width / 2 + 0.19 + LICON / 2)
-    pad_outer = x_pad + side * (LICON / 2 + 0.05)
-    d.rect("poly", xc + side * (width / 2 + ENDCAP), y_gate - 0.165, pad_outer, y_gate + 0.165)
-    d.poly_contact(x_pad, y_gate)
-    hstrip(d, y_gate, x_pad - LICON / 2, x_pad + LICON / 2)
-    d.stack(x_pad, y_gate)
+    d.rect("diff", -half, min(spans["source"][0], spans["drain"][0]), half, max(spans["source"][1], spans["drain"][1]))
+    for name in ("tap", "tap_far"):
+        d.rect("tap", -half, spans[name][0], half, spans[name][1])
+
+    # tap rails from the far tap along both sides, the one at +u stopping short of the gate contact
+    # Magic then paints p-well across the whole hole, so the fringe of the long gate (m) ends on
+    # the hole's own body and not on the deep n-well at vdd.
+    if tap_first:
+        v_pad = spans["gate"][0] + pad_from_gate_end
+        minus, plus = (PTAP_TO_NWELL, spans["tap_far"][1]), (v_pad + PAD_TO_RAIL, spans["tap_far"][1])
+    else:
+        v_pad = spans["gate"][1] - pad_from_gate_end
+        minus, plus = (spans["tap_far"][0], v), (spans["tap_far"][0], v_pad - PAD_TO_RAIL)
+    outer = RAIL_U + RAIL_W
+    d.rect("tap", -outer, spans["tap_far"][0], outer, spans["tap_far"][1])
+    d.rect("tap", -outer, minus[0], -RAIL_U, minus[1])
+    d.rect("tap", RAIL_U, plus[0], outer, plus[1])
+    e = IMPLANT_ENCLOSURE
+    d.rect("psdm", -outer - e, minus[0] - e, -RAIL_U + e, minus[1] + e)
+    d.rect("psdm", RAIL_U - e, plus[0] - e, outer + e, plus[1] + e)
+
+    # implants split halfway across the gap between drain and far tap
+    split = sum(spans["gap"]) / 2
+    if tap_first:
+        d.rect("psdm", -outer - e, spans["tap"][0] - e, outer + e, spans["tap"][1])
+        d.rect("nsdm", -half - e, spans["tap"][1], half + e, split)
+        d.rect("psdm", -outer - e, split, outer + e, spans["tap_far"][1] + e)
+    else:
+        d.rect("psdm", -outer - e, spans["tap_far"][0] - e, outer + e, split)
+        d.rect("nsdm", -half - e, split, half + e, spans["tap"][0])
+        d.rect("psdm", -outer - e, spans["tap"][0], outer + e, spans["tap"][1] + e)
+
+    # both gates, the bar and the contact arm
+    # The bar spans only the inner diffusion. Magic paints a hole's p-well just around the
+    # diffusion and takes the field beyond it as the deep n-well, so a bar along the whole gate
+    # would give m about 1.4 fF to vdd in the extracted core.
+    bar_inner = -(half + POLY_TO_DIFF)
+    bar_outer = bar_inner - BAR_POLY_W
+    for name in ("gate", "cascode"):
+        d.rect("poly", -half - ENDCAP, spans[name][0], half + ENDCAP, spans[name][1])
+    d.rect("poly", bar_outer, spans["inner"][0] - BAR_OVERLAP, bar_inner, spans["inner"][1] + BAR_OVERLAP)
+    pad_outer = GATE_PAD_U + LICON / 2 + 0.05
+    d.rect("poly", half + ENDCAP, v_pad - 0.165, pad_outer, v_pad + 0.165)
+    d.poly_contact(GATE_PAD_U, v_pad)
+    hstrip(d, v_pad, GATE_PAD_U - LICON / 2, GATE_PAD_U + LICON / 2)
+    d.mcon(GATE_PAD_U, v_pad)
 
     def centre(name):
-        return (spans[name][0] + spans[name][1]) / 2
-    y_far = centre("tap_far")
-    if role == "nd1":
-        y_tap = spans["tap"][0] + 0.06 + LICON / 2
+        return sum(spans[name]) / 2
+    v_far = centre("tap_far")
+    if tap_first:
+        v_tap = spans["tap"][0] + 0.06 + LICON / 2
+        v_source = spans["source"][0] + 0.06 + LICON / 2
+        v_drain = spans["drain"][0] + 0.055 + LICON / 2
     else:
-        y_tap = spans["tap"][1] - 0.06 - LICON / 2
-    y_source, y_drain = centre("source"), centre("drain")
-    if role == "nd1":
-        y_source = spans["source"][0] + 0.06 + LICON / 2
-        y_drain = spans["drain"][0] + 0.055 + LICON / 2
-    else:
-        y_source = spans["source"][1] - 0.06 - LICON / 2
-        y_drain = spans["drain"][1] - 0.055 - LICON / 2
-    for yy in (y_tap, y_far, y_source, y_drain):
-        d.licon(xc, yy)
+        v_tap = spans["tap"][1] - 0.06 - LICON / 2
+        v_source = spans["source"][1] - 0.06 - LICON / 2
+        v_drain = spans["drain"][1] - 0.055 - LICON / 2
+    for vv in (v_tap, v_far, v_source, v_drain):
+        d.licon(0, vv)
 
-    # body net runs on metal 1 from the butted tap to the far tap
-    low, high = sorted((y_tap, y_source))
-    d.rect("li", xc - LICON / 2, low - LICON / 2 - 0.08, xc + LICON / 2, high + LICON / 2 + 0.08)
-    d.rect("li", xc - LICON / 2 - 0.08, y_far - LICON / 2, xc + LICON / 2 + 0.08, y_far + LICON / 2)
-    d.mcon(xc, y_tap)
-    d.mcon(xc, y_far)
-    low, high = sorted((y_tap, y_far))
-    d.rect("met1", xc - 0.15, low - 0.115, xc + 0.15, high + 0.115)
-    return {"top": top, "drain": (xc, y_drain), "source": (xc, y_source), "pad": x_pad,
-            "box": (xc - hw / 2, hb, xc + hw / 2, top)}
+    # body on metal 1 from the butted tap to the far tap
+    low, high = sorted((v_tap, v_source))
+    d.rect("li", -LICON / 2, low - LICON / 2 - 0.08, LICON / 2, high + LICON / 2 + 0.08)
+    d.rect("li", -LICON / 2 - 0.08, v_far - LICON / 2, LICON / 2 + 0.08, v_far + LICON / 2)
+    d.mcon(0, v_tap)
+    d.mcon(0, v_far)
+    low, high = sorted((v_tap, v_far))
+    d.rect("met1", -BODY_LINE_W / 2, low - 0.115, BODY_LINE_W / 2, high + 0.115)
+    top = v + PTAP_TO_NWELL
+    return {"spans": spans, "v_pad": v_pad, "v_tap": v_tap, "v_far": v_far, "v_drain": v_drain,
+            "box": d.box(-HOLE_W / 2, 0, HOLE_W / 2, top)}
 
 
-def hole_height():
-    return 2 * PTAP_TO_NWELL + TAP_LEN + FAR_TAP_LEN + TAP_TO_DIFF + 2 * END_CONTACT_LEN + NFET_L
+class Column:
+    """x positions of one chain, drawn for chain n at x > 0; chain p is its mirror image."""
+
+    def __init__(self):
+        self.xs = REF_STRIP_LEN / 2 + 2 * NWELL_ENCLOSURE + NWELL_SPACE
+        strip = chain_strip_x(self.xs)
+        self.x_gate = sum(strip["gates"][-1]) / 2
+        self.x_middle = sum(strip["dummy_right"]) / 2
+        well_right = max(self.xs + CHAIN_STRIP_LEN, self.xs + DUMMY_STRIP_LEN) + NWELL_ENCLOSURE
+        self.well_right = well_right
+        self.x_dnw = well_right + DNW_TO_NWELL
+        self.x_hole_a = self.x_dnw + DNW_HOLE_ENCLOSURE
+        self.x_hole_b = self.x_hole_a + HOLE_LEN + DNW_HOLE_SPACE
+        self.x_dnw_right = self.x_hole_b + HOLE_LEN + DNW_HOLE_ENCLOSURE
+        self.x_vdd = self.x_dnw_right - 0.35
+        self.x_vss = self.x_dnw_right + 0.9
+        self.x_vref = self.x_vss + SUPPLY3_PITCH
+        self.right = self.x_vref + SUPPLY3_W / 2
 
 
-def draw_followers(d, x0, y_centre, line_y):
-    pairs = [(c, i) for c in CHAINS for i in range(1, SEGMENTS + 1)]
-    holes = 2 * len(pairs)
-    pitch = PWELL_HOLE_MIN + DNW_HOLE_SPACE
-    hole_h = hole_height()
-    width = holes * PWELL_HOLE_MIN + (holes - 1) * DNW_HOLE_SPACE + 2 * DNW_HOLE_ENCLOSURE
-    height = hole_h + 2 * DNW_HOLE_ENCLOSURE
-    y0 = y_centre - height / 2
-    hb = y0 + DNW_HOLE_ENCLOSURE
-    ht = hb + hole_h
-    dnw = d.rect("dnwell", x0, y0, x0 + width, y0 + height)
-    d.well("followers", "dnwell", "vdd", dnw)
+COLUMN = Column()
 
-    # n-well ring and the strips between holes
-    o = DNW_NWELL_OVERLAP
-    e = DNW_HOLE_ENCLOSURE
-    d.rect("nwell", x0 - o, y0 - o, x0 + e, y0 + height + o)
-    d.rect("nwell", x0 + width - e, y0 - o, x0 + width + o, y0 + height + o)
-    d.rect("nwell", x0 - o, y0 - o, x0 + width + o, hb)
-    d.rect("nwell", x0 - o, ht, x0 + width + o, y0 + height + o)
-    centres = [x0 + e + PWELL_HOLE_MIN / 2 + k * pitch for k in range(holes)]
-    for k in range(holes - 1):
-        d.rect("nwell", centres[k] + PWELL_HOLE_MIN / 2, hb, centres[k + 1] - PWELL_HOLE_MIN / 2, ht)
 
-    # ring tap at vdd
-    y_vdd = line_y["vdd"]
-    x_tap = x0 + 0.41
-    d.rect("tap", x_tap - 0.21, y_vdd - 0.21, x_tap + 0.21, y_vdd + 0.21)
-    d.rect("nsdm", x_tap - 0.335, y_vdd - 0.335, x_tap + 0.335, y_vdd + 0.335)
-    d.licon(x_tap, y_vdd)
-    hstrip(d, y_vdd, x_tap - LICON / 2, x_tap + LICON / 2)
-    d.stack(x_tap, y_vdd)
+def draw_band(d, chain, segment, above, below):
+    """Segment k's band: group A above and group B below face each other across the n-well gap,
+    with both combs (g) and both middle ends (m) in it. m runs from there straight to ND2's gate,
+    between g lines on metal 1, under a g plate on metal 2 and over a g plate on li."""
+    col = COLUMN
+    middle, gate = f"{chain}m{segment}", f"{chain}g{segment}"
+    y_upper_g, y_lower_g = above["bar_y"], below["bar_y"]
+    y_centre = (y_upper_g + y_lower_g) / 2
+    x_m = col.x_middle
 
-    # how far each metal 3 line must run into the block
-    reach = {}
+    # the follower row: hole centre on the lower g line, so that ND2's body line continues it
+    y_hole = y_lower_g
+    y_m = y_hole + GATE_PAD_U
+    pad_from_gate_end = 0.22
+    x_pad = col.x_hole_a + PTAP_TO_NWELL + TAP_LEN + END_CONTACT_LEN + pad_from_gate_end
 
-    def note(net, x):
-        reach[net] = max(reach.get(net, x), x)
+    # m: li across the gap joining both middle ends, then metal 1 out to the pad
+    d.rect("li", x_m - LICON / 2, below["yc"] - LICON / 2, x_m + LICON / 2, above["yc"] + LICON / 2)
+    d.mcon(x_m, y_m)
+    hline(d, "met1", y_m, x_m, x_pad, M_LINE_W)
+    d.pin("met1", middle, (x_m + col.x_dnw) / 2, y_m, size=0.14)
 
-    for k, (chain, segment) in enumerate(pairs):
-        gate, middle = f"{chain}g{segment}", f"{chain}m{segment}"
-        c1, c2 = centres[2 * k], centres[2 * k + 1]
-        nd1 = follower_hole(d, c1, hb, "nd1", line_y["vref"])
-        nd2 = follower_hole(d, c2, hb, "nd2", line_y[middle])
-        tag = f"{chain.upper()}{segment}"
-        d.well(f"{tag}ND1", "pwell", "vss", nd1["box"])
-        d.well(f"{tag}ND2", "pwell", gate, nd2["box"])
+    # g lines on both sides; the lower one runs on as ND2's body line
+    x_g0 = col.x_gate - 0.185
+    x_upper_end = x_pad + 0.6
+    hline(d, "met1", y_upper_g, x_g0, x_upper_end, G_LINE_W)
+    hline(d, "met1", y_lower_g, x_g0, col.x_hole_a + 0.5, BODY_LINE_W)
+    d.pin("met1", gate, (x_m + col.x_dnw) / 2, y_lower_g)
 
-        # ND1 drain to ND2 source on li
-        xd, yd = nd1["drain"]
-        xs, ys = nd2["source"]
-        d.rect("li", xd - LICON / 2 - 0.08, yd - LICON / 2, xs + LICON / 2, yd + LICON / 2)
-        d.rect("li", xs - LICON / 2, yd - LICON / 2, xs + LICON / 2, ys + LICON / 2 + 0.08)
+    # g plate on metal 2 over m's li and metal 1, tied to both g lines at both ends
+    plate_low = below["yc"] - 0.3
+    plate_high = above["yc"] + 0.3
+    d.rect("met2", col.x_gate - 0.3, plate_low, x_upper_end, plate_high)
+    for x in (col.x_gate + 0.5, x_upper_end - 0.16):
+        d.via(x, y_upper_g)
+        d.via(x, y_lower_g)
 
-        # ND2 drain out to the right for vdd
-        xd, yd = nd2["drain"]
-        x_out = xd + 1.0
-        d.rect("li", xd - LICON / 2 - 0.08, yd - LICON / 2, x_out + LICON / 2 + 0.08, yd + LICON / 2)
-        d.stack(x_out, yd)
-        assert abs(yd - y_vdd) < 1e-3, (yd, y_vdd)
+    # g plate on li under m's metal 1, from beside m's li to ND2's tap
+    li_left = x_m + LICON / 2 + LI_SPACE
+    d.rect("li", li_left, y_lower_g - 0.11, col.x_hole_a + PTAP_TO_NWELL + TAP_LEN, y_m + 0.265)
+    d.mcon(li_left + 0.3, y_lower_g)
+    return y_hole
 
-        # body lines up to metal 3
-        d.via(c1, line_y["vss"])
-        d.via2(c1, line_y["vss"])
-        d.via(c2, line_y[gate])
-        d.via2(c2, line_y[gate])
-        for net, x in (("vdd", x_out), ("vref", nd1["pad"]), ("vss", c1), (middle, nd2["pad"]), (gate, c2)):
-            note(net, x)
-    return reach
+
+def draw_follower_row(d, chain, segment, y_hole):
+    col = COLUMN
+    middle, gate = f"{chain}m{segment}", f"{chain}g{segment}"
+    tag = f"{chain.upper()}{segment}"
+    b_offset = col.x_hole_b - col.x_hole_a
+    pad_from_gate_end = 0.22
+
+    with d.frame(col.x_hole_a, y_hole, swap=True):
+        a = follower_hole(d, "nd2", pad_from_gate_end)
+        d.well(f"{tag}ND2", "pwell", gate, a["box"])
+
+        # g over ND2's gate, as wide as the hole allows once clear of the gate contact
+        gate_span = a["spans"]["gate"]
+        d.rect("met1", -0.5, a["v_pad"] + 0.3, 0.5, gate_span[1])
+
+        # NC2's drain leaves sideways on li for vdd, which runs on metal 2 to the far side
+        v = a["v_drain"]
+        d.rect("li", -DRAIN_EXIT_U - LICON / 2 - 0.08, v - LICON / 2, LICON / 2 + 0.08, v + LICON / 2)
+        d.mcon(-DRAIN_EXIT_U, v)
+        d.via(-DRAIN_EXIT_U, v)
+        d.rect("met2", -DRAIN_EXIT_U - 0.15, v - 0.16, -DRAIN_EXIT_U + 0.15, col.x_vdd - col.x_hole_a)
+
+        # g from the far tap on to NC1's drain at the near end of the next hole
+        v_far = a["v_far"]
+        v_next = b_offset + hole_stack_drain_v()
+        d.rect("met1", -BODY_LINE_W / 2, v_far - 0.15, DRAIN_EXIT_U + 0.15, v_far + 0.15)
+        d.rect("met1", DRAIN_EXIT_U - 0.15, v_far - 0.15, DRAIN_EXIT_U + 0.15, v_next + 0.115)
+
+    with d.frame(col.x_hole_b, y_hole, swap=True):
+        b = follower_hole(d, "nd1", pad_from_gate_end)
+        d.well(f"{tag}ND1", "pwell", "vss", b["box"])
+
+        # NC1's drain sideways on li to the g line
+        v = b["v_drain"]
+        d.rect("li", -LICON / 2 - 0.08, v - LICON / 2, DRAIN_EXIT_U + LICON / 2 + 0.08, v + LICON / 2)
+        d.mcon(DRAIN_EXIT_U, v)
+
+        # vss body line and vref out to the vertical lines at the far side
+        v_vss = col.x_vss - col.x_hole_b
+        v_vref = col.x_vref - col.x_hole_b
+        d.rect("met1", -BODY_LINE_W / 2, b["v_tap"], BODY_LINE_W / 2, v_vss)
+        d.via(0, v_vss)
+        d.via2(0, v_vss)
+        d.rect("met1", GATE_PAD_U - G_LINE_W / 2, b["v_pad"], GATE_PAD_U + G_LINE_W / 2, v_vref)
+        d.via(GATE_PAD_U, v_vref)
+        d.via2(GATE_PAD_U, v_vref)
+
+        # ring tap at vdd under the vdd line, where the metal 2 line from NC2 ends
+        v_vdd = col.x_vdd - col.x_hole_b
+        u = -DRAIN_EXIT_U
+        d.rect("tap", u - 0.21, v_vdd - 0.21, u + 0.21, v_vdd + 0.21)
+        d.rect("nsdm", u - 0.335, v_vdd - 0.335, u + 0.335, v_vdd + 0.335)
+        d.licon(u, v_vdd)
+        d.rect("li", u - LICON / 2 - 0.08, v_vdd - LICON / 2, u + LICON / 2 + 0.08, v_vdd + LICON / 2)
+        d.stack(u, v_vdd)
+    return {"vdd": y_hole - DRAIN_EXIT_U, "vss": y_hole, "vref": y_hole + GATE_PAD_U}
+
+
+def hole_stack_drain_v():
+    """NC1's drain contact from the near edge of its hole."""
+    v = PTAP_TO_NWELL + FAR_TAP_LEN + TAP_TO_DIFF + END_CONTACT_LEN
+    return v - 0.055 - LICON / 2
+
+
+def draw_followers_well(d, y_holes):
+    """The chain's deep n-well: a ring of n-well, bands between the hole rows and a strip between
+    the two holes of a row."""
+    col = COLUMN
+    e, o = DNW_HOLE_ENCLOSURE, DNW_NWELL_OVERLAP
+    half = HOLE_W / 2
+    tops = sorted(y + half for y in y_holes)
+    bottoms = sorted(y - half for y in y_holes)
+    y0, y1 = bottoms[0] - e, tops[-1] + e
+    x0, x1 = col.x_dnw, col.x_dnw_right
+    box = d.rect("dnwell", x0, y0, x1, y1)
+    d.rect("nwell", x0 - o, y0 - o, col.x_hole_a, y1 + o)
+    d.rect("nwell", col.x_hole_a + HOLE_LEN, y0 - o, col.x_hole_b, y1 + o)
+    d.rect("nwell", col.x_hole_b + HOLE_LEN, y0 - o, x1 + o, y1 + o)
+    edges = [y0 - o] + [v for pair in zip(bottoms, tops) for v in pair] + [y1 + o]
+    for low, high in zip(edges[::2], edges[1::2]):
+        d.rect("nwell", x0 - o, low, x1 + o, high)
+    return box
+
+
+def draw_chain(d, chain, bottoms):
+    """One column, its bands and its followers, in the frame of chain n."""
+    col = COLUMN
+    strips = {}
+    for row, yb in zip(ROWS, bottoms):
+        if row[0] == "chain":
+            strips.update(chain_row(d, col.xs, yb, chain, row[1], row[2]))
+        else:
+            dummy = dummy_strip(d, col.xs, yb, row[1])
+            for x in dummy["x_ends"]:
+                d.via(x, dummy["y_line"])
+    y_holes = []
+    for segment in range(1, SEGMENTS + 1):
+        y_hole = draw_band(d, chain, segment, strips[(segment, "A")], strips[(segment, "B")])
+        draw_follower_row(d, chain, segment, y_hole)
+        y_holes.append(y_hole)
+    dnw = draw_followers_well(d, y_holes)
+    d.well(f"followers_{chain}", "dnwell", "vdd", dnw)
+    return min(y_holes), max(y_holes)
 
 
 def draw(d=None):
     d = d or Drawing()
-    array_h = draw_array(d)
-    array_right = REF_STRIP_LEN / 2 + NWELL_ENCLOSURE
+    col = COLUMN
+    bottoms = row_bottoms()
+    holes = {}
+    for chain in CHAINS:
+        with d.frame(mirror=chain == "p"):
+            holes[chain] = draw_chain(d, chain, bottoms)
 
-    # channel of metal 2 tracks, one a net
-    x_track = {net: array_right + 0.6 + k * TRACK_PITCH for k, net in enumerate(TRACK_NETS)}
-    channel_right = x_track[TRACK_NETS[-1]] + TRACK_W / 2
-    x_dnw = max(array_right + DNW_TO_NWELL, channel_right + 0.6 + DNW_NWELL_OVERLAP)
+    # dummy wells span both columns
+    well_x = col.xs + DUMMY_STRIP_LEN + NWELL_ENCLOSURE
+    for side, yb in (("top", bottoms[0]), ("bottom", bottoms[-1])):
+        box = d.rect("nwell", -well_x, yb, well_x, yb + NWELL_MIN)
+        d.well(f"dummy_{side}", "nwell", "vdd", box)
 
-    # follower lines on metal 3: vdd at the ND2 drains, the rest stacked above
-    hole_h = hole_height()
-    height = hole_h + 2 * DNW_HOLE_ENCLOSURE
-    hb = -height / 2 + DNW_HOLE_ENCLOSURE
-    line_y = {"vdd": snap(hb + PTAP_TO_NWELL + FAR_TAP_LEN + TAP_TO_DIFF + END_CONTACT_LEN - 0.055 - LICON / 2)}
-    stacked = ["vref", "vss"] + [f"{c}m{i}" for c in CHAINS for i in range(1, SEGMENTS + 1)] + \
-              [f"{c}g{i}" for c in CHAINS for i in range(1, SEGMENTS + 1)]
-    for k, net in enumerate(stacked):
-        line_y[net] = snap(hb + 2.2 + k * LINE3_PITCH)
-    right = draw_followers(d, x_dnw, 0.0, line_y)
+    # P_REF at the centre, halfway down, between both chains' middle segments
+    middle_row = len(ROWS) // 2
+    y_ref = (bottoms[middle_row] + bottoms[middle_row - 1] + row_height(ROWS[middle_row])) / 2
+    ref = ref_row(d, y_ref - NWELL_MIN / 2)
 
-    # metal 3 lines from each track into the follower block
-    for net in ["vdd"] + stacked:
-        y = line_y[net]
-        x = x_track[net]
-        d.rect("met3", x - LINE3_W / 2, y - LINE3_W / 2, right[net] + LINE3_W / 2, y + LINE3_W / 2)
+    # supply buses above and below the array on metal 2
+    top_line = dummy_line_y(bottoms[0], "top")
+    bottom_line = dummy_line_y(bottoms[-1], "bottom")
+    y_bus = {"vdd": top_line, "vss": top_line + BUS_PITCH, "vref": top_line + 2 * BUS_PITCH}
+    x_end = col.right
+    for net, y in y_bus.items():
+        hline(d, "met2", y, -x_end, x_end, BUS_W)
+        d.pin("met2", net, 0, y)
+    hline(d, "met2", bottom_line, -x_end, x_end, BUS_W)
+
+    # vertical lines at each far side
+    for chain in CHAINS:
+        sign = -1 if chain == "p" else 1
+        low, _ = holes[chain]
+        for net, x, y0 in (("vdd", col.x_vdd, bottom_line), ("vss", col.x_vss, low - 0.3),
+                           ("vref", col.x_vref, low + GATE_PAD_U - 0.3)):
+            vline(d, "met3", sign * x, y0 - SUPPLY3_W / 2, y_bus[net] + SUPPLY3_W / 2, SUPPLY3_W)
+            d.via2(sign * x, y_bus[net])
+        d.via2(sign * col.x_vdd, bottom_line)
+
+    # vss and vref down the centre to P_REF, with a substrate tie at vss above it
+    x_vss, y_vss = ref["vss"]
+    x_vref, y_vref = ref["vref"]
+    y_sub = ref["top"] + 1.0
+    for net, x, y in (("vss", x_vss, y_vss), ("vref", x_vref, y_vref)):
+        vline(d, "met3", x, y - SUPPLY3_W / 2, y_bus[net] + SUPPLY3_W / 2, SUPPLY3_W)
+        d.via(x, y)
         d.via2(x, y)
-        d.connect(net, x, y)
-
-    # array stubs on metal 1 out to their tracks
-    for net, points in d.points.items():
-        x = x_track[net]
-        for px, py in points:
-            if abs(px - x) < 1e-6:
-                continue
-            d.rect("met1", px - 0.145, py - 0.115, x, py + 0.115)
-            d.via(x, py)
-
-    # substrate tie at vss under the channel
-    y_sub = -array_h / 2 - 1.5
-    x = x_track["vss"]
-    d.rect("tap", x - 0.21, y_sub - 0.21, x + 0.21, y_sub + 0.21)
-    d.rect("psdm", x - 0.335, y_sub - 0.335, x + 0.335, y_sub + 0.335)
-    d.licon(x, y_sub)
-    hstrip(d, y_sub, x - LICON / 2, x + LICON / 2)
-    d.mcon(x, y_sub, pad=False)
-    d.via(x, y_sub)
-    d.connect("vss", x, y_sub)
-
-    for net in TRACK_NETS:
-        ys = [p[1] for p in d.points[net]]
-        x = x_track[net]
-        d.rect("met2", x - TRACK_W / 2, min(ys) - 0.2, x + TRACK_W / 2, max(ys) + 0.2)
-        d.pin("met2", net, x, (min(ys) + max(ys)) / 2)
+        d.via2(x, y_bus[net])
+    d.rect("tap", x_vss - 0.21, y_sub - 0.21, x_vss + 0.21, y_sub + 0.21)
+    d.rect("psdm", x_vss - 0.335, y_sub - 0.335, x_vss + 0.335, y_sub + 0.335)
+    d.licon(x_vss, y_sub)
+    hstrip(d, y_sub, x_vss - LICON / 2, x_vss + LICON / 2)
+    d.stack(x_vss, y_sub)
     return d
+
+
+def dummy_line_y(yb, side):
+    yd = yb + (NWELL_MIN - PFET_W) / 2
+    if side == "top":
+        return yd + PFET_W + BAR_GAP + BAR_H / 2 + 0.335
+    return yd - BAR_GAP - BAR_H / 2 - 0.335
 
 
 def well_geometry():
