@@ -12,8 +12,10 @@ vsign sn 0 dc 0.9
 xdut vdd 0 ep en vcm out ib sel1 sel0 turtau
 
 * Device names: the source's output, the tuning mirror's output stack from its schematic, and
-* P_REF's eight units as Magic numbers them in the extracted core. tools/records.py checks that the listed currents add up
-* at vref, so a renumbered layout fails there instead of reading the wrong device.
+* P_REF's eight units as Magic numbers them in the extracted six-segment core. tools/records.py
+* compares the units printed here with the XREF lines of cells/pr_core.spice and checks that the
+* listed currents add up at vref, so a redrawn or renumbered core fails instead of reading the
+* wrong devices.
 .control
 set num_threads=1
 alter vsel1 dc = $&supply

@@ -27,13 +27,16 @@ echo "inp_op = $&inp_op" >> levels.txt
 echo "inn_op = $&inn_op" >> levels.txt
 echo "event = 0" >> levels.txt
 echo "ramp = $&ramp" >> levels.txt
+let isrc_op = 1e12 * @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
+echo "isrc_op_pa = $&isrc_op"
 
 * every node from zero, as at power-up
-save out xdut.ota_p xdut.ota_n
+save out xdut.ota_p xdut.ota_n @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
 tran 10u $&length 0 $&max_step uic
 let inp = v(xdut.ota_p)
 let inn = v(xdut.ota_n)
-wrdata record.txt out inp inn
+let isrc = @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
+wrdata record.txt out inp inn isrc
 .endc
 .include benches/bias_probe.inc
 .end

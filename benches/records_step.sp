@@ -30,13 +30,16 @@ echo "inp_op = $&inp_op" >> levels.txt
 echo "inn_op = $&inn_op" >> levels.txt
 echo "event = $&event" >> levels.txt
 echo "step = $&step" >> levels.txt
+let isrc_op = 1e12 * @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
+echo "isrc_op_pa = $&isrc_op"
 
 * The long quiet tail sets the cost, so the step is capped rather than the point count.
-save out xdut.ota_p xdut.ota_n
+save out xdut.ota_p xdut.ota_n @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
 tran 1m $&length 0 $&max_step
 let inp = v(xdut.ota_p)
 let inn = v(xdut.ota_n)
-wrdata record.txt out inp inn
+let isrc = @m.xdut.xbias.xsource.xnout_1.msky130_fd_pr__nfet_01v8[id]
+wrdata record.txt out inp inn isrc
 .endc
 .include benches/bias_probe.inc
 .end

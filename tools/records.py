@@ -16,7 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 from datasheet import DatasheetError, netlist_source  # noqa: E402
-from measure import MeasureError, magnitude_at, read_table, read_values  # noqa: E402
+from measure import (RUNNING_LEAST_PA, MeasureError, magnitude_at, read_table, read_values,  # noqa: E402
+                     require_running)
 
 GROUPS = ("steps", "powerup", "psrr", "zin", "leak")
 CORNERS = ("tt", "ss_cold", "ff_hot", "fs_hot", "sf_cold")
@@ -32,6 +33,7 @@ PSRR_FREQUENCIES = (50.0, 1000.0, 10000.0)
 ZIN_FREQUENCIES = (1.0, 50.0)
 # listed device currents must add up at vref to this share of the current that reaches it
 KCL_SHARE = 0.02
+PR_CORE = ROOT / "cells" / "pr_core.spice"
 
 BENCHES = """include = "signoff/turtau.toml"
 
@@ -108,10 +110,11 @@ def record_figures(folder, supply):
     folder = Path(folder)
     try:
         levels = read_values(folder / "levels.txt", ("out_op", "inp_op", "inn_op", "event"))
-        run = read_table(folder / "record.txt", ("time", "out", "inp", "inn"), min_rows=10)
+        run = read_table(folder / "record.txt", ("time", "out", "inp", "inn", "isrc"), min_rows=10)
     except MeasureError as error:
         raise RecordError(str(error)) from None
     time, event = run["time"], levels["event"]
+    source_pa = 1e12 * run["isrc"]
 
     # a transient that does not start at the operating point has no return to measure
     before = time < event
@@ -120,6 +123,14 @@ def record_figures(folder, supply):
             drift = float(np.abs(run[name][before] - levels[f"{name}_op"]).max())
             if drift > TOLERANCE / 10:
                 raise RecordError(f"{folder}: {name} is {1e3 * drift:.3g} mV off its operating point before the event")
+        if not source_pa[before].min() >= RUNNING_LEAST_PA:
+            raise RecordError(f"{folder}: the source gives {source_pa[before].min():.4g} pA before the event, "
+                              f"under {RUNNING_LEAST_PA:g} pA, so the record starts from a stopped source")
+
+    # A power-up record starts with the source at zero, so only its end shows whether it started.
+    if not source_pa[-1] >= RUNNING_LEAST_PA:
+        raise RecordError(f"{folder}: the source gives {source_pa[-1]:.4g} pA at the end of the record, "
+                          f"under {RUNNING_LEAST_PA:g} pA, so it has stopped or never started")
 
     figures = {"run_s": float(time[-1] - event)}
     figures["out_return_s"], returned = return_time(time, run["out"], event, levels["out_op"], TOLERANCE)
@@ -134,6 +145,7 @@ def record_figures(folder, supply):
     figures["inputs_end_mv"] = 1e3 * max(abs(run[name][-1] - levels[f"{name}_op"]) for name in ("inp", "inn"))
     figures["inputs_peak_mv"] = 1e3 * max(float(np.abs(run[name][time >= event] - levels[f"{name}_op"]).max())
                                           for name in ("inp", "inn"))
+    figures["isrc_end_pa"] = float(source_pa[-1])
     return figures
 
 
@@ -225,9 +237,27 @@ def _number(text, path, number):
     return value
 
 
-def leak_figures(folder, units=8, stack=6):
-    """P_REF's channel current against the junction currents that reach vref, in pA."""
+def pref_units(netlist):
+    """Number of P_REF units in the core's schematic, one XREF line each."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise RecordError(f"{path}: missing, so P_REF's unit count is unknown")
+    units = sum(1 for line in path.read_text().splitlines() if re.match(r"XREF\w*\s", line.lstrip(), re.IGNORECASE))
+    if units == 0:
+        raise RecordError(f"{path}: no XREF lines, so P_REF's unit count is unknown")
+    return units
+
+
+def leak_figures(folder, netlist=None, stack=6):
+    """P_REF's channel current against a quarter of the source's, with the junction currents at vref, in pA.
+
+    The mirror's output drain junction feeds vref while P_REF's junctions and well draw from it, so
+    the parts have opposite signs. The figure for the leakage budget is the net one, the channel's
+    shift from a quarter of the source (net_leakage_pa); the parts are printed for information.
+    """
     currents, vref = read_leak(Path(folder) / "leak.txt")
+    netlist = Path(netlist) if netlist else PR_CORE
+    units = pref_units(netlist)
 
     def current(device, quantity):
         if (device, quantity) not in currents:
@@ -240,30 +270,37 @@ def leak_figures(folder, units=8, stack=6):
     mirror_drain = current(f"xbias.xtune.xout_{stack}", "ibd")
     pref = sorted({device for device, _ in currents if device.startswith("xpr.xcore.")})
     if len(pref) != units:
-        raise RecordError(f"{folder}: {len(pref)} P_REF units printed, {units} expected")
+        raise RecordError(f"{folder}: {len(pref)} P_REF units printed against {units} XREF lines in {netlist}, "
+                          "so the deck's unit names do not match the core")
     pref_channel = sum(current(device, "id") for device in pref)
 
     # each unit leaks through the junction whose diffusion sits at vss; the one at vref has no bias
     pref_junction = sum(max(current(device, "ibd"), current(device, "ibs")) for device in pref)
     pref_well = current("xpr.dw_ref", "id")
 
+    # The deck names P_REF's units as Magic numbers them, so a redrawn core can print other devices
+    # under the same names. Their currents then do not add up at vref.
     delivered = mirror_channel + mirror_drain
     taken = pref_channel + pref_junction + pref_well
     if abs(delivered - taken) > KCL_SHARE * delivered:
         raise RecordError(f"{folder}: {1e12 * delivered:.4g} pA reach vref but the listed devices take "
-                          f"{1e12 * taken:.4g} pA, so a device is missing or misnamed")
+                          f"{1e12 * taken:.4g} pA, so a device is missing or misnamed (P_REF's unit names "
+                          "in the deck follow Magic's numbering of the extracted core)")
+
     pa = 1e12
+    shift = pref_channel - source / 4
     return {"vref_v": vref,
             "source_pa": pa * source,
             "ideal_pa": pa * source / 4,
+            "pref_channel_pa": pa * pref_channel,
+            "pref_shift_pa": pa * shift,
+            "net_leakage_pa": pa * abs(shift),
+            "pref_units": units,
             "mirror_out_pa": pa * delivered,
             "mirror_stack_junction_pa": pa * (mirror_channel - mirror_top),
             "mirror_drain_junction_pa": pa * mirror_drain,
-            "pref_channel_pa": pa * pref_channel,
             "pref_drain_junction_pa": pa * pref_junction,
             "pref_well_pa": pa * pref_well,
-            "leakage_pa": pa * (pref_junction + pref_well + mirror_drain),
-            "pref_shift_pa": pa * (pref_channel - source / 4),
             "kcl_error_pct": 100 * (delivered - taken) / delivered}
 
 
@@ -338,6 +375,14 @@ def earlier_run(out, job):
     return measure_one(job, folder, log, wall)
 
 
+def source_running(where):
+    """Every source current that the run printed, refused under the sign-off benches' floor."""
+    try:
+        return require_running(Path(where) / "run.log")
+    except MeasureError as error:
+        raise RecordError(f"{where}: {error}") from None
+
+
 def measure_one(job, folder, log, wall):
     name, bench, corner, settings, kind = job
     try:
@@ -346,6 +391,7 @@ def measure_one(job, folder, log, wall):
         where = run_folder(folder, bench)
         if "ngspice" in log and "Error" in log:
             raise RecordError(log.strip())
+        source_running(where)
         if kind == "record":
             figures = record_figures(where, corner_supply(where))
         elif kind == "psrr":

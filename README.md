@@ -102,7 +102,9 @@ given in the datasheet. The decoder is in `rtl/tune_decode.sv`, with its Icarus 
 and the stock OpenROAD flow in `flow/`.
 
 Every bench that starts from an operating point fails when the source current there is under
-5 pA, so a run that lands on the source's zero-current state never gives a figure.
+5 pA, so a run that lands on the source's zero-current state never gives a figure. The transistor
+records (`make records`, `make datasheet-runs`) apply the same floor to every operating point they
+read, and a power-up record must also end with the source at 5 pA or more.
 
 Four planted faults, each a patch on a copy, are caught: the start-up injector tied off (startup
 row), P_REF halved in the layout script and the schematic together (the model's corner at tt reads
