@@ -1,4 +1,4 @@
-turtau swing: the stated input range's tone at 5 Hz, full setting, mean and gain of out
+turtau swing: the stated input range's tone at 5 to 100 Hz, full setting, mean and gain of out
 * gmin 1e-18 S, six decades under the 1.25 pS of one segment
 .option gmin=1e-18
 * KLU: the default sparse solver took 6 minutes for one operating point at ss_cold, KLU 10 s
@@ -6,10 +6,13 @@ turtau swing: the stated input range's tone at 5 Hz, full setting, mean and gain
 
 * 5 mV peak differential at 1.8 V and above, 4 mV at 1.62 V where out's window is narrowest
 .param amplitude = {vdd < 1.7 ? 4m : 5m}
+* the tone's frequency; the rows set 10, 30 and 100 Hz through their at points
+.param frequency = 5
+.csparam tone = {frequency}
 
 vdd vdd 0 dc {vdd}
-vsigp sp 0 dc 0.9 ac 0.5 sin(0.9 {amplitude / 2} 5)
-vsign sn 0 dc 0.9 ac 0.5 180 sin(0.9 {amplitude / 2} 5 0 0 180)
+vsigp sp 0 dc 0.9 ac 0.5 sin(0.9 {amplitude / 2} {frequency})
+vsign sn 0 dc 0.9 ac 0.5 180 sin(0.9 {amplitude / 2} {frequency} 0 0 180)
 .include benches/fixture.inc
 xdut vdd 0 ep en vcm out ib sel1 sel0 turtau
 
@@ -23,23 +26,32 @@ set wr_vecnames
 op
 let out_op = v(out)
 let stated = v(amplitude)
+
+* Every tone is judged over windows of 0.2 s, whole cycles at each of 5, 10, 30 and 100 Hz, so the
+* settling check between the last two windows is as strict at 100 Hz as at 5 Hz.
+let cycles = 0.2 * tone
 echo "out_op = $&out_op" > swing.txt
 echo "amplitude = $&stated" >> swing.txt
-echo "frequency = 5" >> swing.txt
-echo "cycles = 1" >> swing.txt
+echo "frequency = $&tone" >> swing.txt
+echo "cycles = $&cycles" >> swing.txt
 
-* small-signal response of the same run, read at 100 Hz for the passband gain and at 5 Hz
-* for the tone's own gain. The tone is compared at 5 Hz because the high-pass corner
-* already moves the gain there by a few tenths of a dB from its passband value.
+* small-signal response of the same run, read at 100 Hz for the passband gain and at the tone
+* for its own gain, which the high-pass corner moves by a few tenths of a dB at 5 Hz
 ac dec 20 0.01 100k
 let gain = mag(v(out))
 wrdata ac_full.txt gain
 
-* Six cycles from the operating point. The post measures the last one and compares its mean with
-* the cycle before, because out's mean settles with the high-pass corner. Five cycles left the
-* slowest corner run (ss_cold at 1.98 V) 3.8 uV apart against the 10 uV allowed.
+* 1.2 s from the operating point, six windows, because out's mean settles with the high-pass
+* corner whatever the tone (five left ss_cold at 1.98 V 3.8 uV from settled at 5 Hz). The post
+* compares the last window with the one before. The step is 1 ms or a 100th of a period, whichever
+* is shorter: at 100 Hz a 200th of a period moved the shift by 2 uV and took 1.6 times as long.
+let step = 1 / (100 * tone)
+if step > 1m
+  let step = 1m
+end
+set step = "$&step"
 save v(sp) v(sn) v(out)
-tran 1m 1.2 0 1m
+tran $step 1.2 0 $step
 let vin = v(sp) - v(sn)
 let vout = v(out)
 wrdata swing_tone.txt vin vout

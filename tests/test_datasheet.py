@@ -357,3 +357,74 @@ def test_garbled_swing_sweep_fails(tmp_path):
     path.write_text("amplitude_mv,shift_uv,gain_error_db\n1,-4.2,-0.0005\n2,-15.9\n")
     with pytest.raises(DatasheetError, match="line 3 has 2 fields"):
         datasheet.read_swing_sweep(path)
+
+
+# Swing across the band
+
+BAND_CONFIG = {
+    "corner": [{"name": "tt"}, {"name": "ss_cold"}, {"name": "ff_hot"}],
+    "spec": [{"name": "swing_shift", "figure": "swing.shift_uv", "min": -100, "max": 100},
+             {"name": "swing_shift_30hz", "figure": "swing.shift_uv", "at": {"frequency": 30}},
+             {"name": "swing_shift_100hz", "figure": "swing.shift_uv", "at": {"frequency": 100}},
+             {"name": "swing_shift_mismatch", "figure": "swing.shift_uv", "samples": 20},
+             {"name": "swing_shift_fs_1v98_band", "figure": "swing.shift_uv", "corners": ["fs_hot"],
+              "at": {"vdd": 1.98, "frequency": [30, 100]}}]}
+
+
+def write_band_run(folder, shifts, frequency=5):
+    """shifts maps a corner to its shifts at 5, 30 and 100 Hz."""
+    tt = folder / "spec" / "swing" / "tt"
+    tt.mkdir(parents=True)
+    (tt / "swing.txt").write_text(f"out_op = 1.04\namplitude = 0.005\nfrequency = {frequency}\ncycles = 1\n")
+    (tt / "cells.spice").write_text("* The cells of bench swing\n* pr_core, extracted by Magic\n")
+    lines = ["row,where,value,unit,netlist", "swing_shift_mismatch,tt sample 1,-300,uV,schematic"]
+    for corner, values in shifts.items():
+        for (name, suffix), value in zip((("swing_shift", ""), ("swing_shift_30hz", " frequency=30.0"),
+                                          ("swing_shift_100hz", " frequency=100.0")), values):
+            lines.append(f"{name},{corner}{suffix},{value},uV,schematic")
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_swing_tones_of_the_rows(tmp_path):
+    write_band_run(tmp_path, {"tt": (-50, -60, -70)})
+    tones = datasheet.swing_tones(tmp_path, BAND_CONFIG)
+    assert list(tones) == [5.0, 30.0, 100.0]
+    assert [spec["name"] for spec in tones.values()] == ["swing_shift", "swing_shift_30hz", "swing_shift_100hz"]
+
+
+@pytest.mark.parametrize("order", [("ss_cold", "ff_hot"), ("ff_hot", "ss_cold")])
+def test_swing_band_plot(tmp_path, order):
+    shifts = {"tt": (-50, -60, -70), order[0]: (-20, -30, -40), order[1]: (10, 95, 20)}
+    write_band_run(tmp_path, shifts)
+    assert is_small_png(datasheet.plot_swing_band(tmp_path, BAND_CONFIG))
+
+
+@pytest.mark.parametrize("shifts, worst", [({"ss_cold": (-20, -30, -40), "ff_hot": (10, 95, 20)}, "ff_hot"),
+                                           ({"ss_cold": (-20, -30, -96), "ff_hot": (10, 95, 20)}, "ss_cold")])
+def test_swing_band_worst_corner(tmp_path, monkeypatch, shifts, worst):
+    plotted = []
+    write_band_run(tmp_path, {"tt": (-50, -60, -70), **shifts})
+
+    def record(figure):
+        axes = figure.axes[0]
+        plotted.extend(line.get_label() for line in axes.get_lines() if not line.get_label().startswith("_"))
+        return b""
+    monkeypatch.setattr(datasheet, "png_bytes", record)
+    datasheet.plot_swing_band(tmp_path, BAND_CONFIG)
+    assert plotted == ["tt", worst]
+
+
+def test_swing_band_missing_value_fails(tmp_path):
+    write_band_run(tmp_path, {"tt": (-50, -60, -70), "ss_cold": (-20, -30, -40), "ff_hot": (10, 95, 20)})
+    path = tmp_path / "spec" / "values.csv"
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.startswith("swing_shift_100hz,ff_hot")) + "\n")
+    with pytest.raises(DatasheetError, match="0 values of swing_shift_100hz at ff_hot"):
+        datasheet.plot_swing_band(tmp_path, BAND_CONFIG)
+
+
+def test_swing_band_needs_two_tones(tmp_path):
+    write_band_run(tmp_path, {"tt": (-50, -60, -70)})
+    config = {"corner": BAND_CONFIG["corner"], "spec": BAND_CONFIG["spec"][:1]}
+    with pytest.raises(DatasheetError, match="fewer than two swing_shift rows"):
+        datasheet.plot_swing_band(tmp_path, config)

@@ -499,6 +499,62 @@ def plot_swing(path, run_folder, config):
     return png_bytes(figure)
 
 
+def swing_tones(run_folder, config):
+    """Tone frequency of every swing_shift row at the corners: the plain row runs the deck's own tone,
+    which its tt run wrote down, the others set theirs through their at point."""
+    stated = measure.read_values(Path(run_folder) / "spec" / "swing" / "tt" / "swing.txt", ("frequency",))
+    tones = {}
+    for spec in config["spec"]:
+        if spec["figure"] != "swing.shift_uv" or "corners" in spec or "samples" in spec:
+            continue
+        at = spec.get("at", {})
+        if set(at) - {"frequency"} or isinstance(at.get("frequency"), list):
+            continue
+        tones[float(at.get("frequency", stated["frequency"]))] = spec
+    if len(tones) < 2:
+        raise DatasheetError("the configuration has fewer than two swing_shift rows at the corners, one a tone")
+    return dict(sorted(tones.items()))
+
+
+def plot_swing_band(run_folder, config):
+    """Shift of out's mean against the tone's frequency at tt and at the corner where it is largest."""
+    entries = read_values_csv(Path(run_folder) / "spec" / "values.csv")
+    tones = swing_tones(run_folder, config)
+    shifts = {}
+    for corner in (corner["name"] for corner in config["corner"]):
+        row = []
+        for spec in tones.values():
+            found = [entry["value"] for entry in entries
+                     if entry["row"] == spec["name"] and entry["where"].split()[0] == corner]
+            if len(found) != 1:
+                raise DatasheetError(f"values.csv: {len(found)} values of {spec['name']} at {corner}, one expected")
+            row.append(found[0])
+        shifts[corner] = np.array(row)
+    if "tt" not in shifts:
+        raise DatasheetError("the configuration has no tt corner")
+    others = [corner for corner in shifts if corner != "tt"]
+    if not others:
+        raise DatasheetError("the configuration has no corner but tt")
+    worst = max(others, key=lambda corner: float(np.max(np.abs(shifts[corner]))))
+    source = netlist_source(Path(run_folder) / "spec" / "swing" / "tt")
+
+    figure, (axes,) = new_figure()
+    frequencies = list(tones)
+    for corner in ("tt", worst):
+        axes.semilogx(frequencies, shifts[corner], marker="o", markersize=3, label=corner)
+    first = next(iter(tones.values()))
+    for limit in (first.get("min"), first.get("max")):
+        if limit is not None:
+            axes.axhline(limit, color="red", linestyle="--", linewidth=0.8)
+    axes.set_xticks(frequencies)
+    axes.set_xticklabels([f"{frequency:g}" for frequency in frequencies])
+    axes.set_xlabel("tone frequency (Hz)")
+    axes.set_ylabel("shift of out's mean at the input (uV)")
+    axes.set_title(f"Stated tone across the band, full setting, {source}, limits dashed")
+    axes.legend(loc="best")
+    return png_bytes(figure)
+
+
 RECORD_FILES = ("offset_step.txt", "setting_change.txt", "record.txt")
 
 
@@ -566,6 +622,7 @@ def main(argv=None):
         outputs[plots / "response_settings.png"] = plot_response(run_folder, config["corner"])
         outputs[plots / "fc_temperature.png"] = plot_fc_temperature(run_folder, config)
         outputs[plots / "input_noise.png"] = plot_noise(run_folder, config)
+        outputs[plots / "swing_band.png"] = plot_swing_band(run_folder, config)
         if optional_inputs([args.swing_sweep]):
             outputs[plots / "swing_amplitude.png"] = plot_swing(args.swing_sweep, run_folder, config)
         else:
