@@ -784,9 +784,13 @@ untimed path reports an infinite slack.
 Verilog-A model
 ---------------
 
-The model is an N-section ladder for each chain (``model/pr_section.va``, N = 6) and the OTA as a
-transconductor (``model/ota_model.va``), joined in ``model/turtau_model.spice`` with C1, C2 and the
-OTA's input and output capacitance. Both compile with OpenVAF and load into ngspice through OSDI.
+The model is an N-section ladder for each chain (``model/pr_section.va``) and the OTA as a
+transconductor (``model/ota_model.va``), joined with C1, C2 and the OTA's input and output
+capacitance. Both compile with OpenVAF and load into ngspice through OSDI. N is the number of
+segments a chain in the core's netlist. The model bench reads it from ``cells/pr_block.spice``,
+fails unless the core in the run's netlist and the wells of ``cells/pr_wells.spice`` give the same
+count, and types the ladder's netlist out for it in its run folder (``turtau_model.spice``, beside
+the fitted cards in ``params.spice``).
 A section has the two groups of a segment back to back and an inner node m. With the gates at
 m - vref and P_REF carrying Ibias at the same gate drive, a group with the drop v from its outer
 terminal to m carries

@@ -19,7 +19,8 @@ import measure  # noqa: E402
 
 SETTINGS = (("full", 0, 0), ("half", 0, 1), ("third", 1, 0), ("quarter", 1, 1))
 CHAINS = ("p", "n")
-MODEL_SECTIONS = 6
+BLOCK = ROOT / "cells" / "pr_block.spice"
+CORE_CELL = "pr_core"
 FIT_TEMP = 27.0
 # judged where the corner's own temperature is the fit's: the ends of the range
 RANGE_ENDS = (0.0, 70.0)
@@ -125,12 +126,14 @@ def check_temperature(values, temp, label, name="temp_c"):
         raise BenchError(f"{label} ran at {values[name]:g} C, not {temp:g} C")
 
 
-def flat_block():
+def flat_block(path=BLOCK):
     """pr_block's body at the top level, so that every inner node of the chains can be driven."""
-    text = (ROOT / "cells" / "pr_block.spice").read_text()
-    match = re.search(r"^\.subckt\s+pr_block\s+(.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    match = re.search(r"^\.subckt\s+pr_block\s+(.*?)$(.*?)^\.ends", path.read_text(), re.MULTILINE | re.DOTALL)
     if not match:
-        raise BenchError("cells/pr_block.spice has no pr_block")
+        raise BenchError(f"{path.name} has no pr_block")
     ports = match.group(1).split()
     if ports != ["vdd", "vss", "vref", "pa", "pb", "na", "nb"]:
         raise BenchError(f"pr_block's ports changed: {' '.join(ports)}")
@@ -139,20 +142,66 @@ def flat_block():
         if not line.strip() or line.startswith("*"):
             continue
         lines.append(" ".join("0" if token == "vss" else token for token in line.split()))
-    body = "\n".join(lines)
-    sections = {chain: sorted(set(re.findall(rf"\b{chain}m(\d+)\b", body)), key=int) for chain in CHAINS}
-    for chain, numbers in sections.items():
-        if len(numbers) != MODEL_SECTIONS:
-            raise BenchError(f"chain {chain} has {len(numbers)} segments, the model {MODEL_SECTIONS}")
-    return body
+    return "\n".join(lines)
 
 
-def chain_nodes(chain):
+# Segment count
+
+def segment_count(nodes, where):
+    """Segments a chain from the chains' node names, middle nodes m1 to mN and boundary nodes n1 to
+    n(N-1) in each; both chains must have the same count."""
+    names = {node.lower() for node in nodes}
+    counts = {}
+    for chain in CHAINS:
+        middle = sorted(int(name[len(chain) + 1:]) for name in names if re.fullmatch(rf"{chain}m\d+", name))
+        boundary = sorted(int(name[len(chain) + 1:]) for name in names if re.fullmatch(rf"{chain}n\d+", name))
+        if not middle:
+            raise BenchError(f"{where}: chain {chain} has no segments")
+        count = len(middle)
+        if middle != list(range(1, count + 1)) or boundary != list(range(1, count)):
+            raise BenchError(f"{where}: chain {chain}'s nodes are not m1 to m{count} and n1 to n{count - 1}")
+        counts[chain] = count
+    if len(set(counts.values())) != 1:
+        raise BenchError(f"{where}: chain p has {counts['p']} segments, chain n {counts['n']}")
+    return counts["p"]
+
+
+def block_sections(path=BLOCK):
+    """Segments a chain of the core that pr_block places, as the block runs simulate it."""
+    return segment_count(flat_block(path).split(), Path(path).name)
+
+
+def netlist_sections(path, cell=CORE_CELL):
+    """Segments a chain from the ports of the core's subcircuit in a netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    # a card may run on over + lines
+    text = re.sub(r"\n\+", " ", path.read_text())
+    found = re.findall(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise BenchError(f"{path.name} holds {len(found)} subcircuits {cell}, one needed")
+    return segment_count(found[0].split(), f"{path.name} ({cell})")
+
+
+def model_sections(environment, laws, block=BLOCK):
+    """The ladder's section count: the block runs' core, the core in the run's netlist and the drawn
+    wells must agree on it."""
+    counts = {Path(block).name: block_sections(block),
+              "the run's netlist": netlist_sections(environment["netlist"]),
+              "pr_wells.spice": laws.sections}
+    if len(set(counts.values())) != 1:
+        raise BenchError("the segment counts differ: " + ", ".join(f"{count} in {where}"
+                                                                    for where, count in counts.items()))
+    return counts[Path(block).name]
+
+
+def chain_nodes(chain, sections):
     """Nodes of one chain from end a to end b, and its inner nodes in injection order."""
     order = [f"{chain}a"]
-    for index in range(1, MODEL_SECTIONS + 1):
+    for index in range(1, sections + 1):
         order.append(f"{chain}m{index}")
-        order.append(f"{chain}n{index}" if index < MODEL_SECTIONS else f"{chain}b")
+        order.append(f"{chain}n{index}" if index < sections else f"{chain}b")
     inner = order[1:-1]
     return order, inner
 
@@ -423,10 +472,12 @@ def compile_model(folder):
             raise BenchError(f"openvaf {name}.va failed: {result.stdout}{result.stderr}")
 
 
-def section_cards(laws, chains):
+def section_cards(laws, chains, sections):
     """Cards of every section: the fitted channel, the kit's junction laws and the drawn geometry. A
     boundary well is shared by two sections, so each takes half of it."""
     geometry, wells = laws.geometry, laws.geometry["wells"]
+    if len(wells) != sections + 1:
+        raise BenchError(f"{len(wells)} chain wells for {sections} sections")
     common = {"group_units": geometry["units"],
               "inner_area_um2": geometry["inner_area_um2"], "inner_perimeter_um": geometry["inner_perimeter_um"],
               "end_area_um2": geometry["end_area_um2"], "end_perimeter_um": geometry["end_perimeter_um"],
@@ -439,7 +490,6 @@ def section_cards(laws, chains):
               "ref_well_perimeter_um": geometry["ref_well_perimeter_um"],
               "ref_drain_area_um2": geometry["ref_drain_area_um2"],
               "ref_drain_perimeter_um": geometry["ref_drain_perimeter_um"]}
-    sections = laws.sections
     cards = {}
     for chain in CHAINS:
         parameters = chains[chain]
@@ -471,6 +521,32 @@ def params_text(cards, ota):
     return "\n".join(lines) + "\n"
 
 
+def model_netlist(sections):
+    """The whole IP's model with a ladder of `sections` sections for each chain, one card each."""
+    if sections < 1:
+        raise BenchError(f"a ladder of {sections} sections")
+    lines = [f"* turtau behavioural amplifier, typed out by model/bench.py for {sections} segments a chain:",
+             "* the two pseudo-resistor ladders, C1 and C2, and the OTA as a transconductor. The cards",
+             f"* section_p1 .. section_n{sections} and ota_fit and the capacitances are in params.spice beside it.",
+             ".subckt turtau_model vss inp inn vcm out bias",
+             "",
+             "* chain p from vcm to the + input, chain n from out to the - input"]
+    for chain, start, end in (("p", "vcm", "ota_p"), ("n", "out", "ota_n")):
+        nodes = [start] + [f"{chain}_n{index}" for index in range(1, sections)] + [end]
+        for index in range(sections):
+            name = f"{chain}{index + 1}"
+            lines.append(f"Nsection_{name} {nodes[index]} {nodes[index + 1]} bias vss section_{name}")
+    lines += ["",
+              "* C1 from the electrodes, C2 to vcm and to out",
+              "C1p ota_p inp {c1p}", "C1n ota_n inn {c1n}", "C2p ota_p vcm {c2p}", "C2n ota_n out {c2n}",
+              "",
+              "* OTA input and output nodes, wiring included",
+              "Cin_p ota_p vss {cin_p}", "Cin_n ota_n vss {cin_n}", "Cout out vss {c_out}",
+              "Namp ota_p ota_n out vss ota_fit",
+              ".ends turtau_model"]
+    return "\n".join(lines) + "\n"
+
+
 def model_fixture(vcm, bias_source):
     """The transistor benches' fixture around the model; bias_source is the line that sets Ibias in pA."""
     return "\n".join([
@@ -489,7 +565,7 @@ def model_deck_head(title, folder, temp):
     return "\n".join([title, ".control"] + [f"pre_osdi {folder / name}.osdi" for name in OSDI] +
                      [".endc", "* the ladder's junctions and thermal voltage follow the simulator's temperature",
                       f".temp {temp:g}", f".include \"{folder / 'params.spice'}\"",
-                      f".include \"{ROOT / 'model' / 'turtau_model.spice'}\"",
+                      f".include \"{folder / 'turtau_model.spice'}\"",
                       "* gmin 1e-18 S, as in the transistor benches", ".option gmin=1e-18"])
 
 
@@ -537,6 +613,7 @@ def run(environment):
     folder = environment["dir"]
     temps = judged_temperatures(environment["temp"])
     laws = kit_laws(environment)
+    sections = model_sections(environment, laws)
 
     # fit at 27 C
     values = chain_block(environment, folder / "chain")
@@ -552,16 +629,17 @@ def run(environment):
 
     model_folder = folder / "model"
     compile_model(model_folder)
-    cards = section_cards(laws, chains)
+    cards = section_cards(laws, chains, sections)
     (model_folder / "params.spice").write_text(params_text(cards, ota))
+    (model_folder / "turtau_model.spice").write_text(model_netlist(sections))
     (model_folder / "fit.json").write_text(json.dumps(
-        {"fit_temp": FIT_TEMP, "vdd": environment["vdd"], "vcm": environment["vcm"],
+        {"fit_temp": FIT_TEMP, "sections": sections, "vdd": environment["vdd"], "vcm": environment["vcm"],
          "ibias": {str(FIT_TEMP): fitted_ibias, **{str(temp): judged_ibias[temp] for temp in temps}},
          "chains": chains, "ota": ota,
          "transistors": {str(temp): {"figures": figures, "levels": levels}
                          for temp, (figures, levels) in transistors.items()}}, indent=1))
 
-    figures = {}
+    figures = {"model_sections": sections}
     corners, gain, upper = model_response(model_folder, "model_fit", environment["vcm"], fitted_ibias, FIT_TEMP)
     figures["fc_model_full_hz"] = corners["full"]
     figures["gain_model_db"] = gain

@@ -108,7 +108,7 @@ def test_drawn_geometry_of_the_cells():
     geometry = fit.drawn_geometry(ROOT / "cells")
     assert geometry["units"] == 3
     assert geometry["end_perimeter_um"] > 0 and geometry["inner_perimeter_um"] > 0
-    assert len(geometry["wells"]) == bench.MODEL_SECTIONS + 1
+    assert len(geometry["wells"]) == bench.block_sections() + 1
 
 
 def test_drawn_geometry_fails_without_the_cells(tmp_path):
@@ -290,7 +290,7 @@ def test_log_values_reads_figures_and_fails_on_a_missing_one():
 
 
 def test_chain_nodes_run_from_a_to_b():
-    order, inner = bench.chain_nodes("n")
+    order, inner = bench.chain_nodes("n", 6)
     assert order == ["na", "nm1", "nn1", "nm2", "nn2", "nm3", "nn3", "nm4", "nn4", "nm5", "nn5", "nm6", "nb"]
     assert inner == order[1:-1]
 
@@ -381,3 +381,118 @@ def test_fit_chains_refuses_a_dead_conductance(tmp_path):
                                           "0.1 1e-12 1e-14 1e-12 1e-14\n")
     with pytest.raises(bench.BenchError, match="conductance"):
         bench.fit_chains(values, laws, tmp_path)
+
+
+# Segment count from the netlist
+
+def core_ports(p_segments, n_segments):
+    ports = ["vdd", "vss", "vref"]
+    for chain, segments in (("p", p_segments), ("n", n_segments)):
+        ports += [f"{chain}a", f"{chain}b"] + [f"{chain}n{k}" for k in range(1, segments)]
+        ports += [f"{chain}m{k}" for k in range(1, segments + 1)] + [f"{chain}g{k}" for k in range(1, segments + 1)]
+    return ports
+
+
+def write_cells(folder, p_segments, n_segments=None):
+    """A core subcircuit and a pr_block that places it, as cells/gen_pr.py types them out."""
+    ports = core_ports(p_segments, p_segments if n_segments is None else n_segments)
+    core = folder / "pr_core.spice"
+    core.write_text(f"* pr_core\n.subckt pr_core {' '.join(ports)}\n.ends pr_core\n")
+    block = folder / "pr_block.spice"
+    block.write_text("\n".join([".subckt pr_block vdd vss vref pa pb na nb",
+                                f"Xcore {' '.join(ports)} pr_core",
+                                ".ends pr_block"]) + "\n")
+    return core, block
+
+
+@pytest.mark.parametrize("segments", [6, 9])
+def test_section_count_is_read_from_the_netlist(tmp_path, segments):
+    core, block = write_cells(tmp_path, segments)
+    assert bench.netlist_sections(core) == segments
+    assert bench.block_sections(block) == segments
+
+
+def test_section_count_of_the_cells():
+    assert bench.block_sections() == bench.netlist_sections(ROOT / "cells" / "pr_core.spice")
+
+
+def test_section_count_reads_continued_ports(tmp_path):
+    ports = core_ports(9, 9)
+    core = tmp_path / "pr_core.spice"
+    core.write_text(f".subckt pr_core {' '.join(ports[:20])}\n+ {' '.join(ports[20:])}\n.ends pr_core\n")
+    assert bench.netlist_sections(core) == 9
+
+
+def test_chains_of_different_counts_fail(tmp_path):
+    core, block = write_cells(tmp_path, 9, 6)
+    with pytest.raises(bench.BenchError, match="chain p has 9 segments, chain n 6"):
+        bench.netlist_sections(core)
+    with pytest.raises(bench.BenchError, match="chain p has 9 segments, chain n 6"):
+        bench.block_sections(block)
+
+
+def test_a_netlist_without_segments_fails(tmp_path):
+    core = tmp_path / "pr_core.spice"
+    core.write_text(".subckt pr_core vdd vss vref pa pb na nb\n.ends pr_core\n")
+    with pytest.raises(bench.BenchError, match="no segments"):
+        bench.netlist_sections(core)
+    core.write_text(".subckt ota vdd vss inp inn out ib\n.ends ota\n")
+    with pytest.raises(bench.BenchError, match="0 subcircuits pr_core"):
+        bench.netlist_sections(core)
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.netlist_sections(tmp_path / "cells.spice")
+
+
+def test_a_chain_with_a_missing_node_fails(tmp_path):
+    ports = [port for port in core_ports(9, 9) if port != "nn4"]
+    core = tmp_path / "pr_core.spice"
+    core.write_text(f".subckt pr_core {' '.join(ports)}\n.ends pr_core\n")
+    with pytest.raises(bench.BenchError, match="chain n"):
+        bench.netlist_sections(core)
+
+
+def test_model_sections_need_every_netlist_to_agree(tmp_path):
+    # GEOMETRY holds the wells of six segments
+    laws = fit.Laws(WELL_CARD, PFET_CARD, GEOMETRY)
+    core, block = write_cells(tmp_path, 6)
+    assert bench.model_sections({"netlist": core}, laws, block) == 6
+    served = tmp_path / "served"
+    served.mkdir()
+    core, _ = write_cells(served, 9)
+    with pytest.raises(bench.BenchError, match="9 in the run's netlist"):
+        bench.model_sections({"netlist": core}, laws, block)
+    _, block = write_cells(served, 9)
+    with pytest.raises(bench.BenchError, match="6 in pr_wells.spice"):
+        bench.model_sections({"netlist": core}, laws, block)
+
+
+# The ladder netlist and its cards
+
+@pytest.mark.parametrize("segments", [6, 9])
+def test_model_netlist_has_a_section_for_every_segment(segments):
+    lines = bench.model_netlist(segments).splitlines()
+    for chain, start, end in (("p", "vcm", "ota_p"), ("n", "out", "ota_n")):
+        sections = [line.split() for line in lines if line.startswith(f"Nsection_{chain}")]
+        assert [fields[-1] for fields in sections] == [f"section_{chain}{k}" for k in range(1, segments + 1)]
+        # the sections run in series from one end of the chain to the other
+        assert sections[0][1] == start and sections[-1][2] == end
+        assert all(sections[k][2] == sections[k + 1][1] for k in range(segments - 1))
+    with pytest.raises(bench.BenchError):
+        bench.model_netlist(0)
+
+
+def test_section_cards_of_nine_segments():
+    geometry = dict(GEOMETRY, wells=[(5.59, 15.0)] + [(11.12, 16.66)] * 8 + [(5.59, 15.0)])
+    laws = fit.Laws(WELL_CARD, PFET_CARD, geometry)
+    chain = {"ratio": 0.04, "slope": 2.0, "capacitances": {"c_node": 20e-15, "c_junction": 3e-15}}
+    cards = bench.section_cards(laws, {"p": chain, "n": chain}, 9)
+    assert sorted(cards) == sorted(f"{chain}{k}" for chain in "pn" for k in range(1, 10))
+    # every inner node of the ladder holds c_node, as in the capacitance fit
+    boundary = [cards[f"p{k}"]["c_b"] + cards[f"p{k + 1}"]["c_a"] for k in range(1, 9)]
+    assert boundary == pytest.approx([20e-15] * 8)
+    assert all(cards[f"p{k}"]["c_m"] == 20e-15 and cards[f"p{k}"]["c_am"] == 3e-15 for k in range(1, 10))
+    # a boundary well is split between its two sections, the end wells are whole
+    assert cards["p1"]["well_a_area_um2"] == pytest.approx(5.59)
+    assert cards["p1"]["well_b_area_um2"] + cards["p2"]["well_a_area_um2"] == pytest.approx(11.12)
+    with pytest.raises(bench.BenchError):
+        bench.section_cards(laws, {"p": chain, "n": chain}, 6)
