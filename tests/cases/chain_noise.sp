@@ -17,7 +17,7 @@ rhold hold x 1g noisy=0
 itest 0 x dc 0 ac 1
 
 * chain n idle, both ends at 0.85 V
-xcore vdd 0 vref pa pb pn1 pn2 pn3 pn4 pn5 pm1 pm2 pm3 pm4 pm5 pm6 pg1 pg2 pg3 pg4 pg5 pg6 end end nn1 nn2 nn3 nn4 nn5 nm1 nm2 nm3 nm4 nm5 nm6 ng1 ng2 ng3 ng4 ng5 ng6 pr_core
+xcore vdd 0 vref pa pb pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8 pm1 pm2 pm3 pm4 pm5 pm6 pm7 pm8 pm9 pg1 pg2 pg3 pg4 pg5 pg6 pg7 pg8 pg9 end end nn1 nn2 nn3 nn4 nn5 nn6 nn7 nn8 nm1 nm2 nm3 nm4 nm5 nm6 nm7 nm8 nm9 ng1 ng2 ng3 ng4 ng5 ng6 ng7 ng8 ng9 pr_core
 
 .control
 set num_threads=1
