@@ -72,6 +72,9 @@ GATE_PAD_U = NFET_W / 2 + 0.19 + LICON / 2
 DRAIN_EXIT_U = 0.6
 RAIL_U = NFET_W / 2 + POLY_TO_DIFF + BAR_POLY_W + POLY_TO_TAP
 HOLE_W = 2 * (RAIL_U + RAIL_W + PTAP_TO_NWELL)
+# poly shields at g just outside ND2's hole; the contact keeps 0.235 from the far tap
+SHIELD_U = HOLE_W / 2 + 0.08
+SHIELD_W = 0.28
 
 # wires
 M_LINE_W = 0.17
@@ -255,8 +258,15 @@ def chain_strip(d, xs, yd, bar, chain, segment, group):
     yc = yd + PFET_W / 2
     d.rect("diff", strip["stub_left"][0], yd, strip["end"], yd + PFET_W)
     bar_y = gate_poly(d, strip["gates"], yd, bar)
-    for span in (strip["dummy_left"], strip["dummy_right"]):
-        dummy_gate(d, span, yd, bar, bar_y)
+    dummy_gate(d, strip["dummy_left"], yd, bar, bar_y)
+
+    # the middle end's dummy finger joins the comb, so that g and not m lies beside m's contact
+    x0, x1 = strip["dummy_right"]
+    if bar > 0:
+        d.rect("poly", x0, yd - ENDCAP, x1, bar_y + BAR_H / 2)
+    else:
+        d.rect("poly", x0, bar_y - BAR_H / 2, x1, yd + PFET_W + ENDCAP)
+    d.rect("poly", strip["gates"][-1][1], bar_y - BAR_H / 2, x1, bar_y + BAR_H / 2)
 
     # outer terminal, tied to the butted tap
     x_stub = strip["stub_left"][0] + 0.06 + LICON / 2
@@ -265,7 +275,7 @@ def chain_strip(d, xs, yd, bar, chain, segment, group):
     d.licon(x_contact, yc)
     hstrip(d, yc, xs + 0.06, x_contact + LICON / 2)
 
-    # middle terminal on li only, tied to the dummy poly beyond the diffusion
+    # middle terminal on li, over the dummy finger to the band's m line
     x_contact = strip["contact_right"][0] + 0.055 + LICON / 2
     x_middle = sum(strip["dummy_right"]) / 2
     d.licon(x_contact, yc)
@@ -618,7 +628,6 @@ def draw_band(d, chain, segment, above, below):
     col = COLUMN
     middle, gate = f"{chain}m{segment}", f"{chain}g{segment}"
     y_upper_g, y_lower_g = above["bar_y"], below["bar_y"]
-    y_centre = (y_upper_g + y_lower_g) / 2
     x_m = col.x_middle
 
     # the follower row: hole centre on the lower g line, so that ND2's body line continues it
@@ -626,6 +635,9 @@ def draw_band(d, chain, segment, above, below):
     y_m = y_hole + GATE_PAD_U
     pad_from_gate_end = 0.22
     x_pad = col.x_hole_a + PTAP_TO_NWELL + TAP_LEN + END_CONTACT_LEN + pad_from_gate_end
+
+    # g poly joining both combs under m's li, which would otherwise lie over the substrate at vss
+    d.rect("poly", col.x_gate, y_lower_g + BAR_H / 2, x_m + DUMMY_L / 2, y_upper_g - BAR_H / 2)
 
     # m: li across the gap joining both middle ends, then metal 1 out to the pad
     d.rect("li", x_m - LICON / 2, below["yc"] - LICON / 2, x_m + LICON / 2, above["yc"] + LICON / 2)
@@ -682,6 +694,17 @@ def draw_follower_row(d, chain, segment, y_hole):
         v_next = b_offset + hole_stack_drain_v()
         d.rect("met1", -BODY_LINE_W / 2, v_far - 0.15, DRAIN_EXIT_U + 0.15, v_far + 0.15)
         d.rect("met1", DRAIN_EXIT_U - 0.15, v_far - 0.15, DRAIN_EXIT_U + 0.15, v_next + 0.115)
+
+        # poly shields along both sides of the hole, tied to g at the far tap
+        # Magic couples the long gate's edges to whatever lies within 8 um, here the n-well
+        # bands at vdd and the next segment's gate; the shields take that coupling to g.
+        u_contact = SHIELD_U + SHIELD_W / 2
+        for side in (-1, 1):
+            d.rect("poly", side * SHIELD_U, 0, side * (SHIELD_U + SHIELD_W), v_far + 0.2)
+            d.poly_contact(side * u_contact, v_far)
+            hstrip(d, v_far, side * u_contact - LICON / 2, side * u_contact + LICON / 2)
+            d.mcon(side * u_contact, v_far)
+        d.rect("met1", -u_contact - 0.185, v_far - 0.15, u_contact + 0.185, v_far + 0.15)
 
     with d.frame(col.x_hole_b, y_hole, swap=True):
         b = follower_hole(d, "nd1", pad_from_gate_end)
