@@ -32,7 +32,7 @@ def main():
     args = parser.parse_args()
 
     drawing = pr_core.draw()
-    figure, axes = plt.subplots(figsize=(11, 5.2))
+    figure, axes = plt.subplots(figsize=(12, 4.2))
     for layer, colour, alpha in STYLE:
         boxes = [Rectangle((x0, y0), x1 - x0, y1 - y0) for name, x0, y0, x1, y1 in drawing.shapes if name == layer]
         axes.add_collection(PatchCollection(boxes, facecolor=colour, edgecolor="none", alpha=alpha, label=layer))
@@ -46,7 +46,7 @@ def main():
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("pr_core: unit-pfet array with P_REF at the centre, metal 2 channel, followers in deep n-well")
+    axes.set_title("pr_core: chains p and n in mirrored columns, P_REF at the centre, each chain's followers in deep n-well beside it")
     handles = [Rectangle((0, 0), 1, 1, facecolor=c, alpha=a) for _, c, a in STYLE]
     axes.legend(handles, [s[0] for s in STYLE], loc="upper right", fontsize=6, ncol=3)
     os.makedirs(os.path.dirname(args.out), exist_ok=True)
