@@ -17,6 +17,8 @@ FOLLOW_SERIES = 2
 N_SERIES = 2        # bank units in every NMOS of the bank
 N3_PARALLEL = 12    # N3 pulls 12 I_B through P5
 SENSE_CAP_SIDE = 15  # um, cap_mim_m3_1
+LAG_CAP_UNITS = 8    # cap_mim_m3_1 units on gate56, 1.8 pF each
+LAG_CAP_SIDE = 30    # um
 
 
 def device(name, drain, gate, source, body, unit):
@@ -55,6 +57,13 @@ def netlist():
     out.append("* sized at design time for I_B = 17.1 pA at tt (i_f5 near 17 at 12 I_B)")
     out += pmos("P6", "vdd", "x", "gate56", P56_SERIES)
     out += pmos("P5", "x", "gate56", "gate56", P56_SERIES)
+    out.append(f"* CLAG, {LAG_CAP_UNITS} MIM units of {LAG_CAP_SIDE} um from gate56 to vdd, about 14.5 pF: V_X then lags")
+    out.append("* the bank's current, which speeds the settling after start-up from 59-74 ms to")
+    out.append("* 29-43 ms. About 20 pF makes the current ring back below its operating point. To vdd and")
+    out.append("* not vss, so that gate56 rises with the supply ramp and P6 passes no start-up current")
+    out.append("* to P3 while the injector is off.")
+    for k in range(1, LAG_CAP_UNITS + 1):
+        out.append(f"XCLAG_{k} gate56 vdd sky130_fd_pr__cap_mim_m3_1 w={LAG_CAP_SIDE} l={LAG_CAP_SIDE}")
     out.append("")
 
     out.append(f"* P8 and P7, the weak-inversion pair: {P8_PARALLEL} and {P7_PARALLEL} parallel wide units, "
