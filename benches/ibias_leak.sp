@@ -12,7 +12,8 @@ vsign sn 0 dc 0.9
 xdut vdd 0 ep en vcm out ib sel1 sel0 turtau
 
 * Device names: the source's output, the tuning mirror's output stack from its schematic, and
-* P_REF's eight units as Magic numbers them in the extracted six-segment core. tools/records.py
+* P_REF's six units as Magic numbers them in the extracted nine-segment core (the two dummies
+* beside them have every terminal on vref and carry nothing). tools/records.py
 * compares the units printed here with the XREF lines of cells/pr_core.spice and checks that the
 * listed currents add up at vref, so a redrawn or renumbered core fails instead of reading the
 * wrong devices.
@@ -30,14 +31,12 @@ print @m.xdut.xbias.xtune.xout_3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xtun
 print @m.xdut.xbias.xtune.xout_4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xtune.xout_4.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xbias.xtune.xout_4.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
 print @m.xdut.xbias.xtune.xout_5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xtune.xout_5.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xbias.xtune.xout_5.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
 print @m.xdut.xbias.xtune.xout_6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xtune.xout_6.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xbias.xtune.xout_6.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
-print @m.xdut.xpr.xcore.x0.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x0.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x0.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
-print @m.xdut.xpr.xcore.x26.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x26.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x26.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
-print @m.xdut.xpr.xcore.x36.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x36.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x36.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
-print @m.xdut.xpr.xcore.x57.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x57.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x57.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
-print @m.xdut.xpr.xcore.x61.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x61.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x61.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
-print @m.xdut.xpr.xcore.x65.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x65.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x65.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @m.xdut.xpr.xcore.x7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x7.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x7.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @m.xdut.xpr.xcore.x128.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x128.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x128.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
 print @m.xdut.xpr.xcore.x130.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x130.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x130.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
-print @m.xdut.xpr.xcore.x134.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x134.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x134.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @m.xdut.xpr.xcore.x143.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x143.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x143.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @m.xdut.xpr.xcore.x156.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x156.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x156.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
+print @m.xdut.xpr.xcore.x163.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpr.xcore.x163.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xpr.xcore.x163.msky130_fd_pr__pfet_01v8[ibs] >> leak.txt
 print @d.xdut.xpr.dw_ref[id] >> leak.txt
 .endc
 .include benches/bias_probe.inc
