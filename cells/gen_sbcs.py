@@ -59,7 +59,8 @@ def netlist():
     out += pmos("P5", "x", "gate56", "gate56", P56_SERIES)
     out.append(f"* CLAG, {LAG_CAP_UNITS} MIM units of {LAG_CAP_SIDE} um from gate56 to vdd, about 14.5 pF: V_X then lags")
     out.append("* the bank's current, which speeds the settling after start-up from 59-74 ms to")
-    out.append("* 23-43 ms. About 20 pF makes the current ring back below its operating point. To vdd and")
+    out.append("* 23-43 ms over the five corners. Each unit takes 900 um^2 of metal 3 and 4, and eight meet")
+    out.append("* the 50 ms budget at every corner (eleven gave 23.9 ms at tt against 30.7 ms). To vdd and")
     out.append("* not vss, so that gate56 rises with the supply ramp and P6 passes no start-up current")
     out.append("* to P3 while the injector is off.")
     for k in range(1, LAG_CAP_UNITS + 1):

@@ -317,3 +317,46 @@ Review of the built specification
      - margin, a datasheet figure missing
      - The ``thd`` bench (harmonics 2 to 10): 0.37 to 0.91% at 10 Hz and 0.09 to 0.23% at 100 Hz.
      - ``thd_10hz`` and ``thd_100hz`` rows; ``tests/test_thd.py``
+
+Review of the review repairs
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - The input-range rows were judged only at 5 Hz, and on the drawn six-segment core the shift
+       grew with the tone's frequency: -93.6, -272.0 and -458.0 uV at 5, 30 and 100 Hz at tt,
+       against about -72, -88 and -69 uV on the schematic. With only the m nodes' wiring
+       capacitance removed from the extracted netlist the same runs gave -73.4, -93.9 and
+       -86.5 uV, so the m lines' coupling to each other and to the fixed nets was the cause.
+     - the steady-baseline claim fails in band on the drawn core
+     - X1_FIX
+     - ``swing_shift`` and ``swing_gain`` rows at 5, 10, 30 and 100 Hz at every corner, over
+       the 20 samples at 5 Hz and at 100 Hz, and at fs 1.98 V 70 C and ss 1.98 V 0 C;
+       ``tools/mcap.py`` (the m nodes' capacitance table); design note, Input range across the
+       band
+   * - X2
+     - The transistor records and datasheet runs outside CI did not refuse a stopped source. A
+       copy of an ``ibias_leak`` run whose log read ``isrc_pa = 9.5e-08`` was collected, and
+       every figure was printed with exit 0.
+     - a run can print a figure of a stopped circuit
+     - ``tools/records.py`` reads the source current of every operating point in each run's log
+       and fails under 5 pA or when it is missing. Each power-up run saves the source current,
+       and its final value must be at least 5 pA.
+     - ``tests/test_records.py`` (dead-source logs for an operating point and for a power-up
+       run)
+   * - X3
+     - The missed leakage budget into Ibias (0.29 pA) added currents of opposite sign. P_REF's
+       drain junctions (0.147 pA) and n-well (0.074 pA) draw from vref, but the drain junction
+       of the mirror's output (0.071 pA) feeds it.
+     - a wrong figure in the pending list
+     - The budget is judged on the net current that P_REF's channel loses against a quarter of
+       the source's current (``net_leakage_pa``). X3_FIG
+     - ``ibias_leak`` at ff_hot and fs_hot (``make datasheet-runs``); ``tests/test_records.py``
