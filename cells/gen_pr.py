@@ -102,7 +102,7 @@ def core_text(args):
             lines.append(nfet(f"{tag}ND2", drain, middle[i], gate[i], gate[i], NFET_L, False, True))
             lines.append("* cascodes on the same strips: ND1's drain and ND2's drain-source voltage stay put")
             lines.append("* as m swings, so V_GS of ND2 no longer moves with m. 0.5 um has 40 times ND1's")
-            lines.append("* W/L, which leaves about 0.1 V across ND1 and ND2, and both pairs match.")
+            lines.append("* W/L, which leaves 0.05 to 0.09 V across ND1 (chain_r bench), and both pairs match.")
             lines.append(nfet(f"{tag}NC1", gate[i], "vref", sink, "vss", CASCODE_L, True, False))
             lines.append(nfet(f"{tag}NC2", "vdd", middle[i], drain, gate[i], CASCODE_L, True, False))
     lines.append(".ends pr_core")

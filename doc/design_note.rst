@@ -199,17 +199,19 @@ Pseudo-resistor chain
 
 A segment is two back-to-back groups of k = 3 series units, each group's n-well at its outer
 terminal. Its follower senses the middle node m and drives g = m - vref, so the gate drive of the
-upstream group rises with the drop in either direction. P_REF is p = 8 parallel units with shared
+upstream group rises with the drop in either direction. P_REF is p = 6 parallel units with shared
 drains. All of it is one leaf cell, ``pr_core``, typed out by ``cells/gen_pr.py``. With
 S_ref / S_group = p k, eq. (1) of Tunable CMOS Pseudo-Resistors gives
 
-    R_chain = N (2 phi_t / Ibias) p k = 6 x 3.03 GOhm x 24 = 436 GOhm at 17.1 pA and 27 C,
+    R_chain = N (2 phi_t / Ibias) p k = 9 x 3.03 GOhm x 18 = 491 GOhm at 17.1 pA and 27 C,
 
-which with C2 = 0.2 pF and the real OTA gain gives fc = 1.52 Hz at tt in the ``ac`` bench. The
-drawn core alone, with 20 pA forced into vref, gives 407, 377 and 420 GOhm a chain at tt, ss_cold
-and ff_hot (``signoff run signoff/pr_core.toml``, extracted), against 372 GOhm from the formula.
+which with C2 = 0.2 pF and the real OTA gain gives fc = 1.38 Hz at tt in the ``ac`` bench
+(``signoff sim signoff/turtau.toml ac --corner tt``, extracted core), inside the plan's 1.2 to
+1.4 Hz. The drawn core alone, with 20 pA forced into vref, gives 439, 417 and 457 GOhm a chain at
+tt, ss_cold and ff_hot (``signoff run signoff/pr_core.toml``, extracted), against 419 GOhm from the
+formula.
 
-N = 6 segments. The segment count trades two hot effects against each other. Each segment adds a
+N = 9 segments. The segment count trades two hot effects against each other. Each segment adds a
 well whose leakage flows through the chain, so the leakage drop V_leak grows with N (with 1 um
 nine-unit groups in the first cut, N = 3, 5 and 9 gave 173, 416 and 776 mV at ff_hot in the
 quarter setting). A long group, on the other hand, carries a large share of the output swing, and
@@ -266,41 +268,78 @@ the drawn strip (``swing`` and ``ac`` benches, run outside CI in scratch copies 
      - 0.879
 
 Shorter groups fix the gain at once, and the shift then follows the chain's resistance and its
-leakage. Of the six-segment trials, three-unit groups keep P_REF at eight units and leave the OTA
-inputs highest in the hot quarter setting, and six segments need a third fewer followers than
-nine, so that is what is drawn. A chain's five inner wells are 11.1 um^2 each and its end wells
-5.6 um^2, 67 um^2 of well in all against 68 um^2 with three segments, but 113 um of perimeter
-against 118 um. With the extracted core the response peaks by 0.47 to 0.59 dB above the passband (``peak_db``)
-against 0.2 to 0.3 dB with three segments, which gates nothing. On the schematic it is 0.22 dB at
-tt and 0.23 dB at ff_hot, so most of it comes from the extracted wiring of the m and g lines.
+leakage. With single-device followers six three-unit segments were drawn first, since they kept
+P_REF at eight units and the OTA inputs highest in the hot quarter setting and needed a third fewer
+followers than nine. The followers' V_GS moved with m, though, and over mismatch the shift did not
+hold (Input range over mismatch). The cascoded followers that cure this take the leakage drop's
+extra headroom less hard, and nine segments shrink each group's share of out's swing, so the core
+now has nine segments with P_REF of six units. A chain's eight inner wells are 11.1 um^2 each and
+its end wells 5.6 um^2, 100 um^2 of well in all against 67 um^2 with six segments.
 
-The followers are one 0.5/20 um nfet unit each (ND1 and ND2 identical, isolated p-wells, body at
-source). In the first cut they drew 0.55 nA each at tt, 0.97 nA at ss_cold and 12 nA at sf_cold,
-over the 0.5 nA budget of the plan, because vref moves from 0.26 to 0.56 V across the corners and
-ND1 sits near threshold. We measured them again on the drawn six-segment core with the model
-bench's block deck of each corner (bias core and extracted core at the full setting, both chains
-at vcm, the core on a supply of its own): 0.49 nA a follower at tt, 0.88 nA at ss_cold, 12.6 nA at
-sf_cold, 0.17 nA at ff_hot and 0.015 nA at fs_hot. The twelve followers take 152 nA at sf_cold and
-5.9 nA at tt, so the budget is still missed cold, and the supply row is met.
+Each follower is ND1, a 0.5/20 um nfet with its gate at vref, under its cascode NC1 (0.5/0.5 um,
+gate at vref, drain at g), and ND2, a 0.5/20 um nfet with its gate at m and its source and body at
+g, under its cascode NC2 (0.5/0.5 um, gate at m, drain at vdd). ND1's drain then sits one V_GS of
+NC1 under vref whatever m does, and ND2's drain one V_GS of NC2 above g, so neither V_GS moves with
+m. ND1 carries what its V_GS = vref gives, and vref moves from 0.28 to 0.57 V across the corners,
+so a follower carries 0.57 nA at tt, 0.98 nA at ss_cold, 13.9 nA at sf_cold, 0.20 nA at ff_hot and
+17 pA at fs_hot. These are the core's supply current over its 18 followers, from an operating point
+of each corner's model-bench chain deck (extracted core, full setting) with the core's vdd on a
+source of its own and the corner's temperature, run by hand from the sign-off run's folder. The
+plan's floor of 20 times the leakage into g is met everywhere (each g p-well leaks 0.19 pA at
+70 C, so 3.9 pA), but its ceiling of 0.5 nA is missed at tt, ss_cold and sf_cold
+(``signoff/pending``).
 
 Drawn core
 ----------
 
 ``layout/pr_core.py`` draws the core with gdstk and writes ``build/gds/pr_core.gds``
-(``make layout``). Both chains sit in one array of 0.42/1.5 um pfet units. Each group of three units
-is a single strip of diffusion whose inner diffusions are left bare, so a group has contacts only
-at its two ends. The chains' wells alternate row by row (pa, na, pn1, nn1 down to nn3, then P_REF,
-then pn4, nn4 down to pb, nb), so that a gradient across the array hits both chains alike, and a row of shorted
-dummies at vdd closes the array above and below. The twelve followers (24 nfets) sit in one row to the right of a
-channel of metal-2 tracks, in one deep n-well at vdd, each nfet in its own isolated p-well. Their
-26 metal-3 lines run at a 0.75 um pitch so that all of them cross the 20 um gates. Every port is
-labelled on metal in the top cell. The plot in ``doc/plots/pr_core.png`` is made by
-``layout/plot_pr_core.py`` (``make layout-plot``).
+(``make layout``). The two chains are two mirrored columns of 0.42/1.5 um pfet units, chain p to
+the left of the centre line and chain n to the right, with P_REF in one strip on the centre line
+halfway down, between both chains' middle segments. Each column runs from its a end at the top to
+its b end at the bottom, a row for each boundary node, so a gradient along the columns hits both
+chains alike, and a row of shorted dummies at vdd spans both columns above and below. Each group of
+three units is a single strip of diffusion whose inner diffusions are left bare, so a group has
+contacts only at its two ends. Every port is labelled on metal in the top cell. The plot in
+``doc/plots/pr_core.png`` is made by ``layout/plot_pr_core.py`` (``make layout-plot``).
+
+Each column's followers sit beside it, in a deep n-well at vdd of their own: one row of two p-well
+holes a segment, level with that segment's band. One hole holds ND2 and its cascode NC2 on one
+strip with its p-well at g, the other ND1 and NC1 with its p-well at vss. A segment's two groups
+face each other across the n-well gap of its band, with both combs (g) and both middle ends (m) in
+it. m leaves the band on metal 1 straight to ND2's gate beside it. It runs between the segment's
+two g lines on metal 1, under a g plate on metal 2 and over a g plate on li, and a g poly plate
+joins both combs under m's li, so nearly all of m's wiring capacitance is to its own g, which
+follows m. The hole has a p-tap rail along each side, and poly shields at g lie just outside
+ND2's hole. The m lines are short (no longer than the gap from the band to the hole), never run
+beside another m line and never cross to the other chain. ``tools/mcap.py`` splits each m node's
+extracted capacitance by what it couples to:
+
+.. list-table:: Wiring capacitance of each m node, fF (``tools/mcap.py`` on the extracted netlist)
+   :header-rows: 1
+
+   * - core
+     - total
+     - own g
+     - vss, vdd, vref
+     - other m, same chain
+     - other chain
+   * - six segments, m lines side by side to one follower row
+     - 21 to 25
+     - (not split)
+     - (not split)
+     - 3 to 7
+     - up to 3.4
+   * - nine segments, shielded by g (drawn)
+     - 6.28 to 6.29
+     - 5.94
+     - 0.26 to 0.29
+     - 0.02 to 0.05
+     - 0.00
 
 Every boundary node of a chain has its own n-well, and the two groups that meet at an inner node
 share that node's well, one strip above the other. Each well is tapped by an n+ tap butted against
 its strip's outer contact, which ties the well to the group's outer terminal without a separate
-tap row. That is why the drawn wells are smaller than the first estimates of the plan.
+tap row.
 
 .. list-table:: Wells as drawn (printed by the layout script)
    :header-rows: 1
@@ -308,47 +347,57 @@ tap row. That is why the drawn wells are smaller than the first estimates of the
    * - well
      - area (um^2)
      - perimeter (um)
-     - area with three seven-unit segments (um^2)
+     - area in the six-segment core (um^2)
    * - chain end (pa, pb, na, nb)
      - 5.59
      - 15.00
-     - 11.34
-   * - shared inner node (pn1 to pn5, nn1 to nn5)
+     - 5.59
+   * - shared inner node (pn1 to pn8, nn1 to nn8)
      - 11.12
      - 16.66
-     - 22.55
+     - 11.12
    * - P_REF (vref)
+     - 10.85
+     - 27.52
      - 13.84
-     - 34.64
-     - 13.84
-   * - follower p-well (each of 24)
-     - 27.66
-     - 46.10
-     - 27.66
-   * - deep n-well (all followers)
-     - 1236.3
-     - 151.4
-     - 632.7
+   * - follower p-well (each of 36, one for ND2 and NC2, one for ND1 and NC1)
+     - 37.33
+     - 48.30
+     - 27.66 (24, one a device)
+   * - deep n-well (one a column)
+     - 1304.8
+     - 150.3
+     - 1236.3 (one for all)
 
-The 0.84 um minimum n-well width sets the height of an end well. A p-well is a 1.27 um wide hole
-in the n-well (the n-well spacing) and is tapped at both ends, because a 20 um device cannot keep
-every n-diffusion within 15 um of a single p-tap. The deep n-well needs 1.03 um of enclosure
-around the holes and 4.5 um of spacing to the chain wells.
+The 0.84 um minimum n-well width sets the height of an end well. A p-well is a hole in the n-well,
+tapped at both ends, because a 20 um device cannot keep every n-diffusion within 15 um of a single
+p-tap, and along both sides by the tap rails. The deep n-well needs 1.03 um of enclosure around
+the holes and 4.5 um of spacing to the chain wells. Two holes of a row keep 0.86 um end to end,
+because Magic grows each hole's taps and closes gaps of up to 0.84 um when it paints the p-well.
 
 At a strip's outer end a dummy transistor closes the strip with its gate, source and drain tied to
-the outer node, so LVS drops it. At the middle end we draw only a dummy poly line beside the
-diffusion. A dummy transistor there adds a stub of p+ junction at m, which leaks across its group
-when hot. In the first drawing it raised the extracted fc at ff_hot by 16% and dropped the tuning
-ratio to 2.21.
+the outer node, so LVS drops it. At the middle end there is no dummy transistor, which would add a
+stub of p+ junction at m that leaks across its group when hot (in the first drawing it raised the
+extracted fc at ff_hot by 16% and dropped the tuning ratio to 2.21). A dummy poly finger lies
+beside the diffusion there instead, joined to the comb, so that g and not m lies beside m's
+contact.
 
 ``cells/gen_pr.py`` imports the script's well geometry to type out the n-well, p-well and deep
 n-well diodes in ``pr_wells`` and ``pr_block``, which no MOS model or extraction holds. The
 extraction carries the wire loads that used to be estimated. ``signoff/pr_core.toml`` checks the
 core in Magic's and KLayout's DRC, netgen's LVS and the capacitance-only extraction (area
-3931 um^2, 632 fF of wiring, against 1494 um^2 and 304 fF with three segments), and holds one chain's small-signal resistance at 20 pA into vref to 200
-to 1590 GOhm, the range in which C2 = 0.2 pF keeps 1/(2 pi R C2) inside 0.5 to 4 Hz. With the
-extracted core the amplifier's fc is 3.9% under the schematic's at tt (1.52 against 1.58 Hz) and
-4.3% under at ff_hot (1.95 against 2.03 Hz), because of that wiring.
+4659.6 um^2, against 3931 um^2 with six segments), and holds one chain's small-signal resistance
+at 20 pA into vref to 200 to 1590 GOhm, the range in which C2 = 0.2 pF keeps 1/(2 pi R C2) inside
+0.5 to 4 Hz.
+
+The extraction moves the swing bench's shift at tt by +0.7, -1.7, -9.1 and -11.1 uV at 5, 10, 30
+and 100 Hz: -17.8, -22.1, -38.3 and -43.6 uV with the extracted core against -18.5, -20.5, -29.3
+and -32.5 uV on the schematic (``signoff sim signoff/turtau.toml swing --corner tt --samples 0
+--at frequency=5,10,30,100``, with and without ``--schematic``). That is inside the 20 uV that the
+drawing is held to. In the nine-segment trial drawn before the shielding the m lines' wiring cost
+37 uV at 5 Hz, and on the six-segment core the shift grew to -458 uV at 100 Hz (Input range across
+the band). fc at tt is 1.38 Hz with the extracted core (``ac`` bench) against 1.40 Hz on the
+schematic of the nine-segment trial.
 
 Operating point and input range
 -------------------------------
@@ -368,7 +417,7 @@ The OTA tail used to be one 4/20 um unit with a vdsat of 0.17 V, which capped vc
 ss_cold. The reference and the tail are now four such units each, which brings vdsat to 0.09 V and
 leaves 0.19 V across the tail with the inputs at 0.94 V.
 
-.. list-table:: Window at the full setting (``ac`` bench, extracted core)
+.. list-table:: Window at the full setting (``ac`` bench in ``signoff run signoff/turtau.toml``, extracted core; the bias probe reads ND1's drain and g of all 18 followers)
    :header-rows: 1
 
    * - corner
@@ -377,111 +426,94 @@ leaves 0.19 V across the tail with the inputs at 0.94 V.
      - ceiling (V)
      - vcm (V)
      - OTA inputs, full / quarter (V)
-     - smallest ND1 V_DS (V)
+     - smallest ND1 V_DS / smallest g (V)
    * - tt
-     - 0.430
-     - 0.54
+     - 0.440
+     - 0.55
      - 1.58
      - 1.044
      - 1.044 / 1.044
-     - 0.615
+     - 0.067 / 0.604
    * - ss_cold
-     - 0.502
-     - 0.61
+     - 0.511
+     - 0.62
      - 1.40
      - 0.940
      - 0.939 / 0.939
-     - 0.439
+     - 0.051 / 0.429
    * - ff_hot
-     - 0.313
-     - 0.42
+     - 0.325
+     - 0.43
      - 1.76
      - 1.148
-     - 1.094 / 0.970
-     - 0.783
+     - 1.059 / 0.845
+     - 0.086 / 0.735
    * - fs_hot
-     - 0.264
-     - 0.37
+     - 0.275
+     - 0.39
      - 1.40
      - 0.940
-     - 0.878 / 0.740
-     - 0.617
+     - 0.838 / 0.596
+     - 0.065 / 0.564
    * - sf_cold
-     - 0.558
-     - 0.67
+     - 0.567
+     - 0.68
      - 1.76
      - 1.148
      - 1.148 / 1.148
-     - 0.591
+     - 0.085 / 0.581
 
-The ``swing`` bench runs the stated tone at 5 Hz for six cycles from the operating point and
-measures the last one. It fails when the means of the last two one-cycle windows differ by more
-than 10 uV at the input, so an unsettled mean is never judged. ``shift_uv`` is out's mean less its operating-point value, divided by the
-gain at 100 Hz. ``gain_error_db`` compares the tone's fitted gain with the small-signal gain at 5 Hz
-from the same run, because the high-pass corner already moves the gain at 5 Hz by a few tenths of a
-dB. The gain row catches clipping, which the DC loop hides from the mean.
+The ``swing`` bench runs the stated tone at 5, 10, 30 and 100 Hz for 1.2 s from the operating
+point, six windows of 0.2 s that hold whole cycles at every tone, and measures the last one. It
+fails when the means of the last two windows differ by more than 10 uV at the input, so an
+unsettled mean is never judged. ``shift_uv`` is out's mean less its operating-point value, divided
+by the gain at 100 Hz. ``gain_error_db`` compares the tone's fitted gain with the small-signal gain
+at the tone from the same run, because the high-pass corner already moves the gain at 5 Hz by a
+few tenths of a dB. The gain row catches clipping, which the DC loop hides from the mean.
 
-.. list-table:: Swing bench, extracted core (``signoff run signoff/turtau.toml``; rows: shift -100 to 100 uV, gain within 0.2 dB)
+.. list-table:: Shift of out's mean in uV at the input, 5 / 10 / 30 / 100 Hz, extracted core (``signoff sim signoff/turtau.toml swing --corner C --samples 0 --at frequency=5,10,30,100``; rows -100 to 100 uV)
    :header-rows: 1
 
    * - corner
      - tone (mV)
      - shift (uV)
-     - gain error (dB)
-     - out, lowest to highest (V)
+     - worst gain error (dB)
    * - tt
      - 5
-     - -93.6
-     - -0.002
-     - 0.546 to 1.517
+     - -17.8 / -22.1 / -38.3 / -43.6
+     - -0.062
    * - ss_cold
      - 4
-     - -63.9
-     - -0.002
-     - 0.540 to 1.322
+     - -34.8 / -39.2 / -48.8 / -50.0
+     - -0.047
    * - ff_hot
      - 5
-     - -92.5
-     - -0.042
-     - 0.664 to 1.611
+     - -14.6 / -18.6 / -63.2 / **-152.1**
+     - -0.022
    * - fs_hot
      - 4
-     - -71.0
+     - -25.3 / -46.9 / **-187.4** / **-539.7**
      - -0.056
-     - 0.546 to 1.312
    * - sf_cold
      - 5
-     - -73.8
-     - +0.038
-     - 0.655 to 1.625
+     - -32.9 / -37.9 / -49.0 / -48.8
+     - -0.034
+   * - fs, 1.98 V, 70 C
+     - 5
+     - -33.0 / -64.4 / **-266.2** / **-736.5**
+     - -0.021
+   * - ss, 1.98 V, 0 C
+     - 5
+     - -40.1 / -45.3 / -58.7 / -58.6
+     - -0.035
 
-Both rows are met at every corner, with the shift within 7% of its limit at tt and ff_hot. At tt and
-the cold corners the shift comes from the chain itself, not from the window: moving vcm by 0.1 V
-changed it by less than 10 uV with the three-segment core. When hot, the well leakage holds the
-feedback chain off zero drop (out - ota.inn is -0.1 mV at tt and 55 mV at ff_hot), so the tone
-raises the chain's mean current on its exponential characteristic and out's mean falls. With the
-three-segment core this gave -256 uV and the tone lost 0.45 dB at ff_hot, because the first segment
-carried about 0.1 V a group and the hot channel and p+ junctions conduct more there than at small
-signal. Neither the OTA (its large-signal gain at ff_hot was 2275 against 2346 small-signal) nor
-the window was the cause. Moving vcm, a leakage-return junction at each OTA input, and longer
-segments each failed one row or another corner (``doc/failures.rst``), and the segment trials of
-the previous section led to the present core.
-
-The swing rows are judged at the five corners only, and over mismatch the shift does not hold. A
-20-sample run at tt (``signoff sim signoff/turtau.toml swing --corner tt --samples 20``, extracted
-core) spreads it from -173 to -11 uV with a sigma of 53 uV, and 12 of the 20 samples lie beyond
--100 uV. The three-segment core gave -170 to +80 uV (sigma 66 uV, 8 beyond) in the same run.
-
-At tt the mean shift comes from the followers. Their V_GS moves with the level of m, which swings
-with out in the first segments, so the gate drive and the chain's conductance rise and fall with
-the tone's polarity. We took this apart in diagnostic schematic runs at tt, in scratch copies that
-are not committed. With every follower replaced by an ideal g = m - 0.429 V the shift fell from
--72 to -1.5 uV. With only ND1 replaced by an ideal 0.49 nA sink it was -36 uV, and with only ND2's
-drain held 0.756 V above m it was -38 uV, so ND1's output conductance (its drain is g) and ND2's
-drain-induced barrier lowering (its drain is vdd) take about half each. Two series units for each
-of ND1 and ND2 gave -41 uV. A follower whose V_GS no longer depends on m (a cascoded ND1 and a
-drain for ND2 that follows m) would remove most of it, but it must keep the follower current at
-fs_hot in the quarter setting well above the g node's leakage, and it is not built.
+The gain rows are met everywhere, within 0.07 dB. The shift is met at tt and at every cold point
+at every tone, and missed hot at 30 and 100 Hz (bold, listed in ``signoff/pending``). At tt and
+cold the rest of the shift comes from the chain itself. When hot, the well leakage holds the
+feedback chain off zero drop, so the tone raises the chain's mean current on its exponential
+characteristic, and with three seven-unit segments this gave -256 uV at ff_hot at 5 Hz. Shorter
+groups and more segments cured that at 5 Hz. What is left hot grows with the tone's frequency and
+is the followers' (Input range across the band).
 
 Leakage at 70 C
 ---------------
@@ -493,21 +525,28 @@ against 84 fA measured for the same well in the reference design at its highest 
 block run at ff_hot), since their perimeter leaks as much as their area. The leakage flows out
 of every well node into the substrate, so both chains drop from their driven ends towards the
 OTA inputs. Because both inputs drop alike and out follows vcm, it shows as a common-mode shift
-of the inputs, 0.20 V at most (fs_hot, quarter setting: 0.740 V against vcm at 0.940 V), under the
-0.25 V budget. With three segments it was 0.15 V.
+of the inputs. At the full setting it is 0.089 V at ff_hot and 0.102 V at fs_hot, but at the
+quarter setting 0.303 and 0.344 V (fs_hot: 0.596 V against vcm at 0.940 V; ``ac`` bench,
+extracted core), over the plan's 0.25 V. Nine segments have 16 inner wells against 10 with six
+segments, which gave 0.18 and 0.20 V. The OTA still works there (every row of the ``ac`` bench is
+met at both hot corners), and the margin is left to the hot-end mode (``signoff/pending``).
 
 The p+ junctions inside each group conduct 0.7 to 1.6 pS into their own well at 70 C, more than a
 group's channel at the quarter setting. They are the reason for the short units with uncontacted
-inner diffusions. The leakage into Ibias is P_REF's drains and well (0.19 pA at ff_hot in the
-quarter setting, first cut) plus the mirror's output drain (0.077 pA), about 0.27 pA in all,
-slightly over the 0.25 pA budget of the plan. The full over quarter corner ratio at 70 C is 3.20 at
-ff_hot, 3.16 at fs_hot and 3.01 at ss, 1.62 V and 70 C (extracted core), against 2.29, 2.24 and 2.14
-with three segments, because the three-unit groups have a third of the inner junctions a group.
+inner diffusions. Ibias loses current to leakage on its way into P_REF. P_REF's drain junctions and
+its n-well draw from vref (0.110 and 0.058 pA at ff_hot in the quarter setting), while the drain
+junction of the mirror's output feeds it (0.071 pA), so the currents do not add. What counts is the
+net current that P_REF's channel lacks against a quarter of the source's current: 0.174 pA (3.6%)
+at ff_hot and 0.181 pA (4.2%) at fs_hot (``ibias_leak`` bench, ``make datasheet-runs``, extracted
+core), inside the plan's 0.25 pA. The six-segment core's eight P_REF units lost 0.22 to 0.23 pA.
+The full over quarter corner ratio at 70 C is 3.30 at ff_hot, 3.24 at fs_hot and 3.10 at
+ss, 1.62 V and 70 C (``ac`` bench, extracted core), against 3.20, 3.16 and 3.01 with six segments,
+so the quarter step is inside 4 within 20% at both hot corners.
 
 Corner over temperature and mismatch
 ------------------------------------
 
-With the flattened source, fc at the full setting stays within a factor of 1.17 from 0 to 70 C at
+With the flattened source, fc at the full setting stays within a factor of 1.18 from 0 to 70 C at
 every corner, and inside 0.5 to 4 Hz at every temperature of the sweep (``tempco`` bench in ``signoff run
 signoff/turtau.toml``, extracted core).
 
@@ -521,38 +560,38 @@ signoff/turtau.toml``, extracted core).
      - 70 C
      - largest over smallest
    * - tt
-     - 1.66
-     - 1.52
-     - 1.49
-     - 1.55
-     - 1.12
-   * - ss_cold
-     - 1.25
-     - 1.18
-     - 1.17
-     - 1.24
-     - 1.07
-   * - ff_hot
-     - 2.19
-     - 1.96
-     - 1.88
-     - 1.95
-     - 1.16
-   * - fs_hot
-     - 1.85
-     - 1.70
-     - 1.66
-     - 1.72
-     - 1.11
-   * - sf_cold
      - 1.51
      - 1.38
      - 1.34
-     - 1.40
+     - 1.37
+     - 1.13
+   * - ss_cold
+     - 1.13
+     - 1.07
+     - 1.06
+     - 1.09
+     - 1.07
+   * - ff_hot
+     - 2.01
+     - 1.79
+     - 1.70
+     - 1.72
+     - 1.18
+   * - fs_hot
+     - 1.67
+     - 1.53
+     - 1.49
+     - 1.50
+     - 1.12
+   * - sf_cold
+     - 1.36
+     - 1.25
+     - 1.21
+     - 1.24
      - 1.13
 
-Over the 20 mismatch samples at tt fc lies between 1.30 and 1.71 Hz, with sigma(ln fc) = 0.097
-and sigma(ln I_B) = 0.043 (``signoff sim signoff/turtau.toml ac --corner tt --samples 20``,
+Over the 20 mismatch samples at tt fc lies between 1.16 and 1.55 Hz, with sigma(ln fc) = 0.081
+(``hp_corner_mismatch`` in ``signoff run signoff/turtau.toml``, ``ac`` bench, nine-segment
 extracted core). The first cut gave 1.20 to 2.22 Hz and 0.16.
 
 We found the contributors with a linear budget. Each device's units were shifted together by 1 mV
@@ -594,10 +633,11 @@ is what its 20 samples showed.
      - 0.160
      - 0.099
 
-We did not run the budget again for the six-segment core, whose 20 samples give a sigma(ln fc)
-of 0.097 against 0.100 for the three-segment core. The chain to vcm does not move fc at all in this
-budget, so only the feedback chain's devices count. P_REF is now the largest term by far. It is eight 0.42/1.5 um units (2.6 mV of sigma), and
-quadrupling its area would bring sigma(ln fc) to about 0.07, at the cost of a larger drawn core.
+We did not run the budget again for the six-segment or the nine-segment core, whose 20 samples
+give a sigma(ln fc) of 0.097 and 0.081 against 0.100 for the three-segment core. The chain to vcm does not move fc at
+all in this budget, so only the feedback chain's devices count. P_REF was the largest term by far
+in the three-segment core. It is now six 0.42/1.5 um units, and quadrupling its area would cut its
+share by four, at the cost of a larger drawn core.
 
 OTA
 ---
@@ -655,14 +695,15 @@ and one thread. Every deck but ``noise`` uses the KLU solver, because the defaul
 took about 6 minutes for one operating point at ss_cold where KLU takes 10 s. KLU breaks .noise, so
 the noise bench keeps the sparse solver. The electrodes are 51 kOhm in parallel with 47 nF each, the setting pins are driven
 through 1 kOhm, vcm through 10 kOhm, and out is loaded with 5 pF. Each deck prints the SBCS output
-current ``isrc_pa``, ``vref_v``, the OTA input levels and ``nd1_vds_min_v`` from its first
-operating point (``benches/bias_probe.inc``). Measurements are made by ``tools/measure.py`` from the
+current ``isrc_pa``, ``vref_v``, the OTA input levels, the smallest drain voltage of the 18 ND1
+devices (``nd1_vds_min_v``) and the lowest g (``g_min_v``) from its first operating point
+(``benches/bias_probe.inc``). Measurements are made by ``tools/measure.py`` from the
 vectors that each deck writes.
 
 The start-up time is the time after which the SBCS output current stays within 10% of its
 operating-point value at the same corner. An overshoot counts until it has come back into that
-band, so the injector's kick (131 nA at tt in the sign-off run, printed as ``isrc_peak_pa``) is not
-taken for a start. The run lasts 300 ms, long enough for the 59 to 74 ms that the source takes and
+band, so the injector's kick (164 nA at tt in the sign-off run, printed as ``isrc_peak_pa``) is not
+taken for a start. The run lasts 300 ms, long enough for the 23 to 43 ms that the source takes and
 short enough that a source settling late fails with a figure. A run that ends outside the band, or whose last
 tenth still moves by more than 3%, reports the run's length (300 ms, over the 250 ms limit) with
 ``settled = 0``. A measurement fails outright when the operating-point current is under 5 pA or a
@@ -687,9 +728,9 @@ passive two-port, but there its current reaches the input through C1 at well und
 the OTA's noise. The kit's own 8% stays in, so the figure errs high by that share of the chains'
 part.
 
-At tt the kit alone gives 5.02 uVrms from 1 Hz to 1 kHz, the + chain adds 1.62 uVrms (402 GOhm)
-and the - chain 1.51 uVrms (463 GOhm), and the total is 5.49 uVrms (``signoff run
-signoff/turtau.toml``, extracted core).
+At tt the kit alone gives 5.03 uVrms from 1 Hz to 1 kHz, the + chain adds 1.44 uVrms (508 GOhm)
+and the - chain 1.44 uVrms (508 GOhm), and the total is 5.43 uVrms (``signoff run
+signoff/turtau.toml``, extracted nine-segment core).
 
 Crossings
 ---------
@@ -822,7 +863,7 @@ fit never saw, 0 and 70 C at tt and the corner's own temperature elsewhere. The 
 there is Ibias, which a run of the bias block at that temperature gives. Every deck sets and
 prints its temperature, and the bench fails when a run did not take it.
 
-.. list-table:: Model against transistors, fc error in % from full to quarter (``signoff sim signoff/turtau.toml model``, extracted core)
+.. list-table:: Model against transistors, fc error in % from full to quarter (``signoff sim signoff/turtau.toml model``, extracted nine-segment core, nine sections a ladder)
    :header-rows: 1
 
    * - corner
@@ -833,47 +874,47 @@ prints its temperature, and the bench fails when a run did not take it.
      - quarter
    * - tt
      - 0 C
-     - +5.57
-     - +5.77
-     - +5.87
-     - +5.81
+     - +3.52
+     - +3.22
+     - +3.25
+     - +3.00
    * - tt
      - 70 C
-     - -3.48
-     - -4.10
-     - -5.23
-     - -6.82
+     - -3.93
+     - -3.99
+     - -4.93
+     - -6.59
    * - ss_cold
      - 0 C
-     - +5.66
-     - +5.72
-     - +5.53
-     - +5.66
+     - +4.35
+     - +4.01
+     - +3.63
+     - +3.69
    * - sf_cold
      - 0 C
-     - +4.65
-     - +4.83
-     - +5.30
-     - +5.10
+     - +3.98
+     - +3.37
+     - +3.29
+     - +2.95
    * - ff_hot
      - 70 C
-     - -3.48
-     - -3.98
-     - -4.88
-     - -6.22
+     - -3.85
+     - -3.80
+     - -4.41
+     - -5.77
    * - fs_hot
      - 70 C
-     - -2.59
-     - -2.52
-     - -3.09
-     - -4.30
+     - -3.23
+     - -2.50
+     - -3.19
+     - -4.38
 
-The fit at tt gives r = 0.0391 and n = 2.00, I_j of 0.69 fA a group at 27 C and 81 fA at 70 C, and
-39.8 fA from an inner well at 70 C. The model's full-setting corner at tt and 27 C is 1.553 Hz. At
-0 C the model is about 5.6% high at every setting. Between 27 and 0 C the chain's resistance times
-Ibias over phi_t changes by 3.4% on transistors, which a constant r cannot follow, and the follower
-offset does not explain it (-1.4, -1.2 and -0.8 mV at 0, 27 and 70 C). When hot the error grows
-towards the quarter setting, where the junctions carry the largest share.
+The fit at tt gives r = 0.0534 and n = 2.00, I_j of 0.70 fA a group at 27 C and 82 fA at 70 C, and
+39.8 fA from an inner well at 70 C. The model's full-setting corner at tt and 27 C is 1.388 Hz
+(transistors 1.384 Hz). At 0 C the model is 3.0 to 4.4% high at every setting and corner, and at
+70 C 2.5 to 6.6% low, most at the quarter setting, where the junctions carry the largest share. A
+constant r cannot follow the small change with temperature of the chain's resistance times Ibias
+over phi_t on transistors.
 
 Long record
 -----------
@@ -899,8 +940,17 @@ still moves at its end fails.
 
 The model's two ladders are identical, so its setting change shows only the common move of the two
 OTA inputs (0.143 V, settling within 1 mV after 158 s). The step that real parts show comes from
-the mismatch of the two chains and is measured on transistors by the ``setting_step`` bench: -3.5
-to +2.4 uV at the five corners and -51 to +82 uV over 20 samples at tt and 70 C, input-referred.
+the mismatch of the two chains and is measured on transistors by the ``setting_step`` bench
+(``signoff run signoff/turtau.toml``, extracted nine-segment core): -8.4 to -0.1 uV at the five
+corners, input-referred, but -220.3 to +150.6 uV over the 20 samples at tt and 70 C, where 5
+samples lie outside the 100 uV row (listed in ``signoff/pending``). The six-segment core gave -3.5
+to +2.4 and -51 to +82 uV. The step is the change, from full to quarter, of the difference between
+the two chains' leakage drops, so it grows with the drop at the quarter setting. In the worst sample
+(sample 2, rerun by hand with its operating points printed) chain p drops 0.110 V at the full
+setting and 0.357 V at the quarter, chain n 0.098 and 0.324 V: the chains differ by 10 to 12%, and
+the quarter setting's larger drop turns that into 20.9 mV at out. The nine-segment core's larger
+hot drop (Leakage at 70 C) is the cause, and a smaller drop, the aim of the hot-end mode, is the
+cure.
 
 Recovery on transistors
 -----------------------
@@ -917,18 +967,18 @@ datasheet gives them at each corner. The model's offset step takes 3.25 s at tt 
 Input range over mismatch
 -------------------------
 
-The swing rows over the 20 samples at tt are not met: the shift spreads from -172.8 to -11.4 uV.
-We tried three changes to the core in scratch copies, judged with the ``swing`` bench over the same
-20 samples.
+On the six-segment core with single-device followers the shift at 5 Hz spread from -172.8 to
+-11.4 uV over the 20 samples at tt. We tried three changes to the core in scratch copies, judged
+with the ``swing`` bench at 5 Hz over the same 20 samples, and drew the last of them.
 
-.. list-table:: Follower trials, shift over 20 samples at tt (uV)
+.. list-table:: Follower trials, shift at 5 Hz over 20 samples at tt (uV)
    :header-rows: 1
 
    * - trial
      - nominal
      - samples
      - source
-   * - drawn core (six segments, single-device followers)
+   * - six segments, single-device followers (drawn before)
      - -93.6
      - -172.8 to -11.4
      - extracted
@@ -944,9 +994,13 @@ We tried three changes to the core in scratch copies, judged with the ``swing`` 
      - -6.3
      - -64 to +88
      - schematic
-   * - the same, drawn
+   * - the same, first drawing (m lines side by side)
      - -43.3
      - -119 to +38
+     - extracted
+   * - the same, m shielded by its own g (drawn)
+     - -17.8
+     - -80.4 to +63.0
      - extracted
 
 The cascoded follower puts a short device (0.5/0.5 um) on the strip of each of ND1 and ND2, with
@@ -954,12 +1008,80 @@ its gate at vref for ND1 and at m for ND2. Both pairs then see the same drain vo
 ND2 no longer moves with m, and the nominal shift falls from -72 to -6 uV on the schematic. What is
 left over the samples is not the followers. It comes from the mismatch of each segment's two
 groups, whose second-order terms no longer cancel, and it scales with the square of each group's
-share of out's swing. Nine segments cut the spread by about (6/9)^1.5, as expected. Drawn, the
-nine-segment core (DRC and LVS clean, 4906 um^2, the followers in two rows of p-well holes) adds
--37 uV of nominal shift, because the m lines' wiring capacitance, about 20 fF a node, turns the
-chain into an RC line at 5 Hz. With the core's capacitors removed from the extracted netlist the
-shift was -19 uV, and with only the m nodes' capacitors halved it was -30 uV. The same core gave
-1.40 Hz at tt and quarter steps of 3.31 and 3.25 at ff_hot and fs_hot on the schematic, but its
-inputs at the quarter setting sit 0.30 to 0.34 V under vcm when hot, over the plan's 0.25 V. It is
-not the core of this sign-off, because the model has six sections and the nine-segment core had no
-whole sign-off run. The next drawing of the core should shorten or shield the m lines.
+share of out's swing. Nine segments cut the spread by about (6/9)^1.5, as expected. The first
+drawing of the nine-segment core added -37 uV of nominal shift through the m lines' wiring
+capacitance, about 20 fF a node. Shielded by g, the drawn core's 5 Hz row is met over the 20
+samples (``signoff sim signoff/turtau.toml swing --corner tt --at frequency=5``, extracted core).
+
+At 100 Hz, the worst tone at tt, it is not. Over the same 20 samples the shift spreads from -218.6
+to +241.7 uV and 8 samples lie outside 100 uV (``--at frequency=100``, extracted core), against
+-43.6 uV nominal. At 100 Hz the chain of 56 GOhm segments (508 GOhm a chain at tt) with a few fF at
+each node is an RC line, so the first segments carry most of out's swing, and their groups' mismatch
+counts with the square of that share. Longer lines of smaller segments or larger units would shrink
+it. No attempt at 100 Hz has been made yet, and the row is in ``signoff/pending``.
+
+Input range across the band
+---------------------------
+
+On the six-segment core the shift grew with the tone's frequency: -93.6, -272.0 and -458.0 uV at
+5, 30 and 100 Hz at tt with the extracted core, against about -72, -88 and -69 uV on the
+schematic. We took it apart on the extracted netlist in scratch copies (``swing`` bench at tt):
+
+.. list-table:: Six-segment core, shift at 5 / 30 / 100 Hz at tt (uV), extracted netlist edited
+   :header-rows: 1
+
+   * - extracted netlist
+     - shift (uV)
+   * - as extracted
+     - -93.6 / -272.0 / -458.0
+   * - the m nodes' capacitors removed
+     - -73.4 / -93.9 / -86.5
+   * - every wiring capacitor removed
+     - (not run) / (not run) / -72.6
+   * - only the capacitors from m to another m kept
+     - (not run) / (not run) / -300.6
+   * - only the capacitors from m to the fixed nets kept
+     - (not run) / (not run) / -335.6
+
+With the m nodes' capacitors removed the extracted shift falls to the schematic's, so the m lines'
+coupling, both to each other and to the fixed nets, was the cause. A capacitor at m carries the
+signal current of m's swing into a node that does not follow it, and the follower then drives the
+gates from a node that lags. The drawn nine-segment core runs each m line short, from its segment
+straight to its own follower, shielded by its own g (Drawn core), and its extracted shift stays
+within 11.1 uV of the schematic's at every tone at tt.
+
+When hot it still grows with frequency, and faster with the extracted core than on the schematic:
+at fs_hot -25.3, -46.9, -187.4 and -539.7 uV at 5, 10, 30 and 100 Hz (schematic -24.1, (not run),
+-117.5 and -337.6 uV), at ff_hot -152.1 uV at 100 Hz (schematic -120.5), and at fs, 1.98 V, 70 C
+-736.5 uV (schematic -467.3). It follows the follower's current against the load at g. ND1's gate
+is at vref, 0.275 V at fs_hot, where it carries about 17 pA, and g carries the 22 fF of ND2's and
+NC2's p-well to the deep n-well, the gates of its segment's six units and now also the 6 fF of m's
+shield. With the g p-wells' diodes removed from the schematic the fs_hot shift at 100 Hz fell from
+-338 to -86 uV, and with ideal followers to -62 uV. At 17 pA and some 60 fF at g the follower's
+small-signal bandwidth is still near 1 kHz, so how its lag of a few degrees at 100 Hz becomes a
+mean shift of this size is not yet worked out; the runs only show that more current against less
+capacitance at g cures it. We made three attempts on the schematic
+at fs_hot at 100 Hz (1.62 V / 1.98 V), in scratch copies:
+
+.. list-table:: Follower attempts, shift at fs_hot and 100 Hz, 1.62 V / 1.98 V (uV, schematic)
+   :header-rows: 1
+
+   * - followers
+     - shift (uV)
+   * - 0.5/20 um, cascoded (drawn)
+     - -338 / -467
+   * - four in parallel a follower
+     - -149 / -216
+   * - ND1 and ND2 at L = 5 um, p-well 9.7 um^2 (L = 10 um: -168 / -234)
+     - -142 / -198
+   * - bound: the g p-wells' diodes removed
+     - -86 / -124
+   * - bound: ideal followers, g = m - vref
+     - -62 / -94
+
+More follower current helps, but a follower that carries enough at fs_hot carries far too much
+cold, because ND1's current follows vref, which moves from 0.28 to 0.57 V across the corners
+(a follower carries 17 pA at fs_hot and 13.9 nA at sf_cold, Pseudo-resistor chain). The cure is a follower current that tracks Ibias rather than vref, which needs a
+bias line of its own into the core and a cascode bias to go with it. It belongs with the hot-end
+mode, which redraws the core, and the hot rows at 30 and 100 Hz are listed in ``signoff/pending``
+until then.

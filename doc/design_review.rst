@@ -289,11 +289,13 @@ Review of the built specification
        20 samples beyond -100 uV at tt).
      - the steady-baseline claim fails on real parts
      - Rows over the 20 samples and at the two PVT points, and the swing bench fails when its
-       last two one-cycle windows differ by more than 10 uV. The follower fix is not landed. A
-       cascoded follower with nine segments was drawn and run (design note, Input range over
-       mismatch) and is the next change to the core.
-     - ``swing_shift_mismatch`` (unmet, in ``signoff/pending``), ``swing_gain_mismatch``,
-       ``swing_*_fs_1v98`` and ``swing_*_ss_1v98``; ``tests/test_swing.py``
+       last two one-cycle windows differ by more than 10 uV. The core now has nine segments with
+       cascoded followers: at 5 Hz the 20 samples at tt give -80.4 to +63.0 uV and the two PVT
+       points -33.0 and -40.1 uV, all met. At 100 Hz, the worst tone at tt, 8 of the 20 samples
+       still lie outside 100 uV (unmet, in ``signoff/pending``).
+     - ``swing_shift_mismatch``, ``swing_shift_mismatch_100hz`` (unmet),
+       ``swing_gain_mismatch``, ``swing_*_fs_1v98`` and ``swing_*_ss_1v98``;
+       ``tests/test_swing.py``
    * - W5
      - Nothing said how long out needs after power-up.
      - a missing datasheet figure
@@ -337,7 +339,13 @@ Review of the review repairs
        capacitance removed from the extracted netlist the same runs gave -73.4, -93.9 and
        -86.5 uV, so the m lines' coupling to each other and to the fixed nets was the cause.
      - the steady-baseline claim fails in band on the drawn core
-     - X1_FIX
+     - The core was redrawn with nine segments and cascoded followers. Each m line runs short
+       from its segment to its own follower and is shielded by a line tied to the segment's own g
+       node, which follows m, so the m line's capacitance carries little signal: each m node
+       now sees 6.28 to 6.29 fF, 5.94 fF of it to its own g. At tt the extracted core's shift
+       lies within 11.1 uV of the schematic's at every tone. The rows at 30 and 100 Hz are still
+       missed when hot (fs_hot -187 and -540 uV), where the followers, not the wiring, set the
+       shift; they are listed in ``signoff/pending`` with their attempts.
      - ``swing_shift`` and ``swing_gain`` rows at 5, 10, 30 and 100 Hz at every corner, over
        the 20 samples at 5 Hz and at 100 Hz, and at fs 1.98 V 70 C and ss 1.98 V 0 C;
        ``tools/mcap.py`` (the m nodes' capacitance table); design note, Input range across the
@@ -358,5 +366,7 @@ Review of the review repairs
        of the mirror's output (0.071 pA) feeds it.
      - a wrong figure in the pending list
      - The budget is judged on the net current that P_REF's channel loses against a quarter of
-       the source's current (``net_leakage_pa``). X3_FIG
+       the source's current (``net_leakage_pa``). On the nine-segment core it is 0.174 pA at
+       ff_hot and 0.181 pA at fs_hot (3.6 and 4.2% of a quarter of the source's current), so
+       the budget is met and its row left ``signoff/pending``.
      - ``ibias_leak`` at ff_hot and fs_hot (``make datasheet-runs``); ``tests/test_records.py``

@@ -292,8 +292,34 @@ With ND1 and ND2 cascoded, the input-range shift at tt fell from -72 to -6 uV on
 over the 20 samples it still spread from -134 to +132 uV. Ideal followers gave -91 to +109 uV, so
 the spread is the mismatch of each segment's two groups, not the followers. Nine segments cut it
 to -64 to +88 uV (schematic). Drawn, that core's m lines added about 20 fF a node, and the shift
-moved to -43 uV nominal and -119 to +38 uV over the samples (extracted). Fix, not yet built: a
-nine-section model and m lines kept short or shielded in the next drawing of the core.
+moved to -43 uV nominal and -119 to +38 uV over the samples (extracted). Fix: the nine-segment
+core is now drawn with each m line short and shielded by its own g (next entry), and the model has
+as many sections as the netlist has segments. At 5 Hz the 20 samples at tt now give -80.4 to
++63.0 uV (extracted). At 100 Hz they still give -218.6 to +241.7 uV, since the chain is then an RC
+line and the first segments carry most of out's swing; this stays open in ``signoff/pending``.
+
+The shift grew with the tone on the drawn core
+----------------------------------------------
+
+The six-segment core, drawn, gave -93.6, -272.0 and -458.0 uV at 5, 30 and 100 Hz at tt, against
+about -72, -88 and -69 uV on the schematic. Magic gave each m node 21 to 25 fF, 3 to 7 fF of it to
+the neighbouring segment's m line and up to 3.4 fF to the other chain's. With only the m nodes'
+capacitance removed from the extracted netlist the runs gave -73.4, -93.9 and -86.5 uV, so the m
+lines' wiring was the cause. Fix: each m line now runs short from its segment to its own follower
+beside it, under a shield tied to the segment's g, which follows m. Each m node sees 6.28 to
+6.29 fF, 5.94 fF of it to its own g, and the extracted shift at tt lies within 11.1 uV of the
+schematic's at every tone.
+
+Hot followers are too slow for 30 and 100 Hz
+--------------------------------------------
+
+On the nine-segment core the shift at fs_hot is -25.3 uV at 5 Hz but -187.4 uV at 30 Hz and
+-539.7 uV at 100 Hz (extracted; schematic -117.5 and -337.6 uV), and it grows further at fs, 1.98 V,
+70 C. Ideal followers give -62 uV at 100 Hz, and removing only the diodes of the g nodes' p-wells
+gives -86 uV, so the followers and the load on g set it. At fs_hot a follower carries about 17 pA,
+since ND1's V_GS is vref, 0.275 V. Four followers in parallel (-149 uV) and ND1 and ND2 at
+L = 5 um (-142 uV) help but do not meet 100 uV, and a follower that carries enough hot carries far
+too much cold. Open: a follower current that tracks Ibias belongs with the hot-end mode.
 
 Source-current floor voided the start-up fault
 ----------------------------------------------
@@ -303,3 +329,14 @@ With the start-up injector tied off the run ends with the source stopped, so the
 run instead of printing the late t_on, and the planted fault was no longer caught (clean-clone
 sign-off run). The start-up and supply benches start from a supply ramp and judge the start
 themselves, so the floor now applies only to the benches that start from an operating point.
+
+Nine segments widened the setting step over mismatch
+----------------------------------------------------
+
+The full-to-quarter baseline step over 20 samples at tt and 70 C was -51 to +82 uV on the
+six-segment core and is -220.3 to +150.6 uV on the nine-segment one (extracted, sign-off run). The
+step is the change, between the settings, of the difference between the two chains' leakage drops.
+Sixteen inner wells in place of ten raised the drop at the quarter setting when hot to 0.32 to
+0.36 V, and in the worst sample the two chains' drops differ by 10 to 12%. Open: the hot-end mode
+must cut the drop at the quarter setting (``budget_vleak_quarter_hot``), which also narrows this
+step.

@@ -12,10 +12,10 @@ specific current and tuned in four steps by two static pins.
  sbcs <--sinks I_B 17 pA-- tune_mirror (PMOS, /1 /2 /3 /4) --sources Ibias--> vref
                                                                                |
                       pr_core (drawn): P_REF at vref, chain p and chain n,     |
-                      each 6 segments of 2 x 3 unit pfets with a follower  <---+
- inp --|C1|--+-- ota.inp      chain p: vcm -- 6 segments -- ota.inp
+                      each 9 segments of 2 x 3 unit pfets with a follower  <---+
+ inp --|C1|--+-- ota.inp      chain p: vcm -- 9 segments -- ota.inp
              +--|C2|-- vcm
- inn --|C1|--+-- ota.inn      chain n: out -- 6 segments -- ota.inn
+ inn --|C1|--+-- ota.inn      chain n: out -- 9 segments -- ota.inn
              +--|C2|-- out
  ib (bench sinks 250 nA) --> ota tail          ota.out = out --> 5 pF (bench)
 ```
@@ -51,46 +51,52 @@ runs of the same netlist and judged at temperatures that the fit never saw. `doc
 
 | row of the specification | limit | tt | worst corner |
 |---|---|---|---|
-| (1) high-pass corner, full setting | 0.5 to 4 Hz | 1.52 Hz | 1.25 Hz (ss_cold), 1.95 Hz (ff_hot) |
-| (1) same, 20 mismatch samples at tt | 0.5 to 4 Hz | | 1.30 to 1.71 Hz, sigma(ln fc) 0.097 |
-| (1) same, at 0, 27, 50 and 70 C (project rows) | 0.5 to 4 Hz | 1.49 to 1.66 Hz | 1.17 Hz (ss_cold, 50 C), 2.19 Hz (ff_hot, 0 C) |
-| (2) full over quarter-setting corner | at least 2.0 | 3.98 | 3.16 (fs_hot), 3.00 (ss, 1.62 V, 70 C, project row) |
-| (3) full-setting corner over 0 to 70 C | at most 3 | 1.12 | 1.16 (ff_hot) |
-| (4) passband gain at 100 Hz | 38.0 to 40.5 dB | 39.57 dB | 39.55 to 39.61 dB |
-| (5) upper -3 dB frequency | at least 1 kHz | 1850 Hz | 1711 Hz (fs_hot) |
-| (6) input-referred noise, 1 Hz to 1 kHz | at most 12 uVrms | 5.49 uVrms | tt only |
-| (7) supply current | at most 2.0 uA | 1.00 uA | tt only |
-| (7) start-up, settled within 10% | at most 250 ms | 63.4 ms | 74.2 ms (fs_hot) |
-| phase margin | at least 60 deg | 87.0 deg | 86.8 deg (ff_hot) |
-| whole IP, 100 Hz tone in a transient | 38.0 to 40.5 dB | 39.58 dB | 39.56 to 39.62 dB |
-| input range: shift of out's mean (project row) | -100 to 100 uV | -93.6 uV | -93.6 uV (tt), -92.5 uV (ff_hot) |
-| input range: tone gain against small signal (project row) | within 0.2 dB | -0.00 dB | -0.06 dB (fs_hot) |
-| CMRR at 50 Hz, 20 mismatch samples (stretch) | at least 60 dB | | 71.2 dB (sample 8) |
-| model against transistors, worst of the four settings, at 0 and 70 C (tt) or the corner's own temperature | at most 20% | 6.82% (70 C) | 6.22% (ff_hot), 5.72% (ss_cold) |
-| model's full-setting corner at 27 C (project row) | 0.9 to 2.0 Hz | 1.553 Hz | tt only |
-| input range: shift over 20 mismatch samples at tt (project row, unmet) | -100 to 100 uV | | -172.8 to -11.4 uV |
-| input range: shift at fs 1.98 V 70 C and ss 1.98 V 0 C (project rows) | -100 to 100 uV | | -99.6 uV, -91.4 uV |
-| baseline step from full to quarter setting, input-referred (project rows) | -100 to 100 uV | | -3.5 to +2.4 uV; -51 to +82 uV over 20 samples at tt, 70 C |
-| THD of out for the rated tone at 10 and 100 Hz (project rows) | at most 1% | 0.71%, 0.23% | 0.91% (fs_hot, 10 Hz) |
+| (1) high-pass corner, full setting | 0.5 to 4 Hz | 1.38 Hz | 1.13 Hz (ss_cold), 1.72 Hz (ff_hot) |
+| (1) same, 20 mismatch samples at tt | 0.5 to 4 Hz | | 1.16 to 1.55 Hz, sigma(ln fc) 0.081 |
+| (1) same, at 0, 27, 50 and 70 C (project rows) | 0.5 to 4 Hz | 1.34 to 1.51 Hz | 1.06 Hz (ss_cold, 50 C), 2.01 Hz (ff_hot, 0 C) |
+| (2) full over quarter-setting corner | at least 2.0 | 3.96 | 3.24 (fs_hot), 3.10 (ss, 1.62 V, 70 C, project row) |
+| (3) full-setting corner over 0 to 70 C | at most 3 | 1.13 | 1.18 (ff_hot) |
+| (4) passband gain at 100 Hz | 38.0 to 40.5 dB | 39.51 dB | 39.49 to 39.54 dB |
+| (5) upper -3 dB frequency | at least 1 kHz | 1879 Hz | 1751 Hz (fs_hot) |
+| (6) input-referred noise, 1 Hz to 1 kHz | at most 12 uVrms | 5.43 uVrms | tt only |
+| (7) supply current | at most 2.0 uA | 1.01 uA | tt only |
+| (7) start-up, settled within 10% | at most 250 ms | 30.7 ms | 43.0 ms (fs_hot) |
+| phase margin | at least 60 deg | 87.0 deg | 86.6 deg (ff_hot) |
+| whole IP, 100 Hz tone in a transient | 38.0 to 40.5 dB | 39.51 dB | 39.49 to 39.53 dB |
+| input range: shift of out's mean at 5 and 10 Hz (project rows) | -100 to 100 uV | -17.8, -22.1 uV | -34.8 uV (ss_cold, 5 Hz), -46.9 uV (fs_hot, 10 Hz) |
+| input range: shift at 30 and 100 Hz (project rows, unmet when hot) | -100 to 100 uV | -38.3, -43.6 uV | -187.4 uV (fs_hot, 30 Hz), -539.7 uV (fs_hot, 100 Hz) |
+| input range: tone gain against small signal, 5 to 100 Hz (project rows) | within 0.2 dB | -0.06 dB | -0.06 dB (tt, 30 Hz) |
+| input range: shift over 20 mismatch samples at tt, 5 Hz (project row) | -100 to 100 uV | | -80.4 to +63.0 uV |
+| input range: shift over 20 mismatch samples at tt, 100 Hz (project row, unmet) | -100 to 100 uV | | -218.6 to +241.7 uV, 8 outside |
+| input range: shift at 5 Hz at fs 1.98 V 70 C and ss 1.98 V 0 C (project rows) | -100 to 100 uV | | -33.0 uV, -40.1 uV |
+| input range: shift at 10 to 100 Hz at the same points (project rows, unmet at fs) | -100 to 100 uV | | -736.5 uV (fs, 100 Hz), -58.7 uV (ss, 30 Hz) |
+| CMRR at 50 Hz, 20 mismatch samples (stretch) | at least 60 dB | | 75.8 dB (sample 10) |
+| model against transistors, worst of the four settings, at 0 and 70 C (tt) or the corner's own temperature | at most 20% | 6.59% (70 C) | 5.77% (ff_hot), 4.38% (fs_hot) |
+| model's full-setting corner at 27 C (project row) | 0.9 to 2.0 Hz | 1.388 Hz | tt only |
+| baseline step from full to quarter setting, input-referred (project rows) | -100 to 100 uV | -8.4 uV | -8.4 to -0.1 uV at the corners; -220.3 to +150.6 uV over 20 samples at tt, 70 C (unmet, 5 outside) |
+| THD of out for the rated tone at 10 and 100 Hz (project rows) | at most 1% | 0.74%, 0.42% | 0.88% (fs_hot, 10 Hz) |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | no corner |
 | flow: route violations, slack at slow and fast corners (5% derate) | 0, at least 0 ns | 0, 1.016 ns, 0.373 ns | no corner |
 
 The drawn core passes `signoff run signoff/pr_core.toml` (SIGNOFF PASS): Magic and KLayout DRC
-with no error, LVS matched, capacitance-only extraction (3931 um^2), and one chain's resistance at
-20 pA into vref of 407, 377 and 420 GOhm at tt, ss_cold and ff_hot (extracted, limits 200 to
+with no error, LVS matched, capacitance-only extraction (4660 um^2), and one chain's resistance at
+20 pA into vref of 439, 417 and 457 GOhm at tt, ss_cold and ff_hot (extracted, limits 200 to
 1590 GOhm). The planted wrong-well fault fails its LVS.
 
-The tuning steps meet 2, 3 and 4 within 20% at tt and the cold corners, and the half and third
-steps at 70 C too, but the quarter step misses when hot: at fs_hot the full setting's corner is
-1.86, 2.57 and 3.16 times the half, third and quarter settings' (project stretch rows, 3.2 needed
-for the quarter). Well leakage lowers the resistance of the low settings when hot. The input-range
-rows are met at every corner since the core was drawn with six segments of three-unit groups,
-in place of three segments of seven (design note, Pseudo-resistor chain), with the shift within
-7% of its limit at tt and ff_hot. They are judged at the five corners only. Over 20 mismatch
-samples at tt the shift spreads from -173 to -11 uV, and 12 samples lie beyond -100 uV, because the
-followers' V_GS moves with the swing (listed in `signoff/pending`).
+The core has nine segments of two three-unit groups a chain, each with a cascoded follower whose
+m line runs short to it under a shield tied to the segment's g (design note, Pseudo-resistor chain
+and Drawn core). The tuning steps meet 2, 3 and 4 within 20% at every corner, the quarter step at
+fs_hot with 3.24 against the 3.2 needed. The input-range rows are met at every corner at 5 and
+10 Hz, over 20 mismatch samples at tt at 5 Hz, and at tt and the cold corners at every tone. When
+hot the shift grows with the tone's frequency (-187 uV at 30 Hz and -540 uV at 100 Hz at fs_hot),
+and at 100 Hz the mismatch samples at tt spread to -219 to +242 uV; these rows are listed in
+`signoff/pending`, with the hot rows left to a follower current that tracks Ibias. The baseline
+step from the full to the quarter setting spreads from -220 to +151 uV over 20 samples at tt and
+70 C, because the nine-segment core's leakage drop at the quarter setting when hot is larger
+(0.30 to 0.36 V); it is listed in `signoff/pending` with the drop itself.
 
-The Verilog-A model (`model/`, OpenVAF) is a six-section ladder for each chain and the OTA as a
+The Verilog-A model (`model/`, OpenVAF) is a ladder for each chain, with as many sections as the
+core's netlist has segments (nine), and the OTA as a
 transconductor. Its junctions and well leakage follow the kit's saturation laws in temperature with
 the drawn areas, and its channel follows Ibias and phi_t. The `model` bench fits it once at 27 C for
 each process to block runs of the extracted core, the OTA and the capacitors, and judges it at 0 and
@@ -108,7 +114,7 @@ read, and a power-up record must also end with the source at 5 pA or more.
 
 Four planted faults, each a patch on a copy, are caught: the start-up injector tied off (startup
 row), P_REF halved in the layout script and the schematic together (the model's corner at tt reads
-3.15 Hz against 0.9 to 2.0 Hz), a well on the wrong node in the layout (LVS of `pr_core`), and two
+2.83 Hz against 0.9 to 2.0 Hz), a well on the wrong node in the layout (LVS of `pr_core`), and two
 thermometer outputs swapped in the RTL (336 failures in the logic bench).
 
 The rows that are not met are listed in `signoff/pending`, which CI prints.
