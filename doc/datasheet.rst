@@ -3,8 +3,8 @@ turtau datasheet
 
 turtau is the AC-coupled input stage of an ECG or EEG channel on SKY130 (sky130A, 1.8 V devices).
 It amplifies the differential electrode signal by C1/C2 = 100 (about 39.5 dB) from a high-pass
-corner near 1.5 Hz to an upper corner above 1.5 kHz, and rejects the electrodes' DC offsets. The
-high-pass corner comes from two pseudo-resistor chains of about 460 GOhm, biased from an on-chip
+corner near 1.4 Hz to an upper corner above 1.7 kHz, and rejects the electrodes' DC offsets. The
+high-pass corner comes from two pseudo-resistor chains of about 510 GOhm, biased from an on-chip
 self-biased current source of about 17 pA that follows the PMOS sheet specific current, so it
 holds within a factor of 1.2 from 0 to 70 C. Two static pins divide the bias current by 1 to 4.
 All figures are untrimmed.
@@ -69,26 +69,28 @@ Settings
    * - 00
      - full
      - I_B (17.2 pA)
-     - 1.52
+     - 1.38
    * - 01
      - half
      - I_B / 2
-     - 0.761
+     - 0.695
    * - 10
      - third
      - I_B / 3
-     - 0.508
+     - 0.465
    * - 11
      - quarter
      - I_B / 4
-     - 0.382
+     - 0.350
 
 The corners at tt are from the ``ac`` bench of the sign-off run (extracted core). At 70 C the
-steps are smaller (full over quarter 3.16 at fs_hot), because the junctions of the chains' inner
+steps are smaller (full over quarter 3.24 at fs_hot), because the junctions of the chains' inner
 diffusions conduct in parallel with the channels. The pins are static. A change of setting moves both OTA inputs alike, and out's
 operating point steps by the mismatch of the two chains: from full to quarter the step referred to
-the input is -3.5 to +2.4 uV at the five corners, and -51 to +82 uV over 20 mismatch samples at tt
-and 70 C (``setting_step`` bench, DC operating points on transistors, extracted core).
+the input is -8.4 to -0.1 uV at the five corners, but -220 to +151 uV over 20 mismatch samples at
+tt and 70 C, where 5 samples exceed the project's 100 uV (``setting_step`` bench, DC operating
+points on transistors, extracted core; listed as unmet). The chains' leakage drop at the quarter
+setting when hot (0.30 to 0.36 V) sets it, and the planned hot-end mode is to reduce it.
 
 Figures of every row
 --------------------
@@ -216,17 +218,17 @@ follows vcm. Figures are input-referred, on transistors with the extracted core 
      - from vdd, vcm at 0.58 vdd
      - from vss
    * - tt
-     - 66.4 / 65.9 / 59.5 dB
-     - 44.2 / 44.0 / 43.5 dB
-     - 81.4 / 82.9 / 61.8 dB
+     - 65.9 / 65.8 / 59.5 dB
+     - 44.1 / 44.0 / 43.5 dB
+     - 94.9 / 84.7 / 62.0 dB
    * - ss_cold
-     - 64.2 / 63.9 / 58.8 dB
-     - 44.0 / 43.8 / 43.2 dB
-     - 74.1 / 77.0 / 62.8 dB
+     - 63.8 / 63.8 / 58.8 dB
+     - 43.9 / 43.8 / 43.2 dB
+     - 77.7 / 77.4 / 63.0 dB
    * - ff_hot
-     - 67.4 / 66.8 / 59.8 dB
-     - 44.3 / 44.1 / 43.6 dB
-     - 81.9 / 82.3 / 61.1 dB
+     - 66.8 / 66.7 / 59.8 dB
+     - 44.2 / 44.1 / 43.6 dB
+     - 99.7 / 84.5 / 61.2 dB
 
 .. list-table:: Input impedance, magnitude at 1 Hz / 50 Hz
    :header-rows: 1
@@ -236,22 +238,22 @@ follows vcm. Figures are input-referred, on transistors with the extracted core 
      - inn
      - common mode
    * - tt
-     - 188 / 5.09 GOhm
-     - 7.96 / 0.164 GOhm
-     - 93.3 / 2.05 GOhm
+     - 189 / 4.09 GOhm
+     - 8.01 / 0.165 GOhm
+     - 94.6 / 2.06 GOhm
    * - ss_cold
-     - 185 / 4.64 GOhm
-     - 7.04 / 0.145 GOhm
-     - 88.8 / 1.92 GOhm
+     - 180 / 3.82 GOhm
+     - 7.09 / 0.146 GOhm
+     - 89.8 / 1.92 GOhm
    * - ff_hot
-     - 190 / 5.79 GOhm
-     - 9.08 / 0.187 GOhm
-     - 97.4 / 2.21 GOhm
+     - 200 / 4.43 GOhm
+     - 9.12 / 0.189 GOhm
+     - 99.9 / 2.23 GOhm
 
-At 50 Hz inp looks like 0.61 pF and inn like 19.4 pF at tt. inn sees C1 into the - input, which the
+At 50 Hz inp looks like 0.78 pF and inn like 19.2 pF at tt. inn sees C1 into the - input, which the
 feedback holds at a virtual ground, while inp sees C1 in series with C2 and the OTA's input
-capacitance. The THD of out for the rated tone (5 mV peak, 4 mV at 1.62 V, harmonics 2 to 10) is 0.37 to
-0.91% at 10 Hz (0.71% at tt, 0.91% at fs_hot) and 0.09 to 0.23% at 100 Hz (``thd`` bench of the
+capacitance. The THD of out for the rated tone (5 mV peak, 4 mV at 1.62 V, harmonics 2 to 10) is 0.32 to
+0.88% at 10 Hz (0.74% at tt, 0.88% at fs_hot) and 0.15 to 0.42% at 100 Hz (``thd`` bench of the
 sign-off, rows of at most 1%).
 
 Long record
@@ -259,7 +261,7 @@ Long record
 
 The model runs a hot setting change that is too long for transistors (``make record``, recorded and
 not judged, one fit at 27 C to block runs of the extracted core, run at 70 C). From full to quarter
-at tt and 70 C out moves by 0.15 mV on the model, whose two ladders are identical; the transistors'
-step from the mismatch of the chains is given under Settings above. Both OTA inputs move by 0.143 V,
-the change of the chains' leakage drop, and settle within 1 mV of their new level 158 s after the
+at tt and 70 C out moves by 0.08 mV on the model, whose two ladders are identical; the transistors'
+step from the mismatch of the chains is given under Settings above. Both OTA inputs move by 0.244 V,
+the change of the chains' leakage drop, and settle within 1 mV of their new level 201 s after the
 change, with (C1 + C2) R of the quarter setting.

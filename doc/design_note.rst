@@ -933,13 +933,13 @@ still moves at its end fails.
      - recovery
    * - 300 mV step on the + electrode at 1 s, full setting, 27 C
      - clips 0.711 V above its baseline
-     - 3.25 s
+     - 3.78 s
    * - full to quarter setting at 1 s, 70 C
-     - moves by 0.15 mV at most
+     - moves by 0.08 mV at most
      - never leaves the band
 
 The model's two ladders are identical, so its setting change shows only the common move of the two
-OTA inputs (0.143 V, settling within 1 mV after 158 s). The step that real parts show comes from
+OTA inputs (0.244 V, settling within 1 mV after 201 s). The step that real parts show comes from
 the mismatch of the two chains and is measured on transistors by the ``setting_step`` bench
 (``signoff run signoff/turtau.toml``, extracted nine-segment core): -8.4 to -0.1 uV at the five
 corners, input-referred, but -220.3 to +150.6 uV over the 20 samples at tt and 70 C, where 5

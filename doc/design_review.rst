@@ -66,8 +66,12 @@ First review of the plan
      - ND1 at V_GS = vref sits near the nfet threshold and draws 6 to 9 nA, so 2N followers take
        120 to 180 nA.
      - margin
-     - long follower stacks, at most 0.5 nA a follower, counted in the supply budget.
-     - ``supply`` row; design note
+     - long follower stacks, at most 0.5 nA a follower, counted in the supply budget. The 18
+       cascoded followers of the nine-segment core carry 0.57 nA each at tt, 0.98 nA at ss_cold
+       and 13.9 nA at sf_cold (250 nA in all), so the ceiling is missed cold; the supply row,
+       judged at tt, is 1.01 uA.
+     - ``supply`` row; design note, Pseudo-resistor chain; ``budget_follower_current`` (unmet,
+       in ``signoff/pending``)
    * - R8
      - At 60 dB of OTA gain and 0.5 pF of input capacitance the passband gain is 38.95 dB, and
        at 66 dB the full-setting fc falls to 0.95 Hz.
