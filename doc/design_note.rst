@@ -287,7 +287,14 @@ of each corner's model-bench chain deck (extracted core, full setting) with the 
 source of its own and the corner's temperature, run by hand from the sign-off run's folder. The
 plan's floor of 20 times the leakage into g is met everywhere (each g p-well leaks 0.19 pA at
 70 C, so 3.9 pA), but its ceiling of 0.5 nA is missed at tt, ss_cold and sf_cold
-(``signoff/pending``).
+(``signoff/pending``). The corners spread ND1's current 800-fold and the budget's window is
+128-fold, so no width or length of ND1 meets it while its gate sits at vref. A third attempt
+stacked ND1 on a diode-connected nfet of its own size (0.5/20 um), so that its current follows vref
+with half the slope. In a scratch copy, on the schematic, with an operating point at each corner,
+the followers then carried too little to hold g: the chains lost their operating point (the OTA
+inputs fell to 0.005 to 0.019 V at ff_hot and fs_hot) and the source stopped at tt and the cold
+corners, so no figure could be read. A follower current that tracks Ibias is left for the hot-end
+mode.
 
 Drawn core
 ----------
@@ -1018,7 +1025,63 @@ to +241.7 uV and 8 samples lie outside 100 uV (``--at frequency=100``, extracted
 -43.6 uV nominal. At 100 Hz the chain of 56 GOhm segments (508 GOhm a chain at tt) with a few fF at
 each node is an RC line, so the first segments carry most of out's swing, and their groups' mismatch
 counts with the square of that share. Longer lines of smaller segments or larger units would shrink
-it. No attempt at 100 Hz has been made yet, and the row is in ``signoff/pending``.
+it.
+
+We made three attempts at 100 Hz in scratch copies of the project, each judged on the schematic
+over the same 20 samples at tt (``signoff sim signoff/turtau.toml swing --corner tt --schematic
+--at frequency=100``), against the drawn core's own schematic. The first two put a MIM capacitor
+(``sky130_fd_pr__cap_mim_m3_1``) across each segment of both chains, between its two boundary
+nodes, so that out's swing divides evenly between the segments at 100 Hz as it does at 5 Hz,
+whatever the nodes' capacitance to the substrate. The third also gives each unit four times the
+gate area at the same W/L, which halves each group's mismatch.
+
+.. list-table:: Attempts at 100 Hz, shift over 20 samples at tt on the schematic (uV)
+   :header-rows: 1
+
+   * - attempt
+     - nominal
+     - samples
+     - sigma
+     - outside 100 uV
+   * - the drawn core's schematic (nine segments, 0.42/1.5 um units)
+     - -32.5
+     - -200.2 to +151.1
+     - 85.0
+     - 5
+   * - (1) 50 fF (5 x 5 um) across each segment
+     - -20.1
+     - -138.7 to +83.2
+     - 62.5
+     - 3
+   * - (2) 150 fF (8.66 x 8.66 um) across each segment
+     - -9.7
+     - -103.1 to +60.7
+     - 43.4
+     - 1
+   * - (3) 50 fF across each segment and 0.84/3.0 um units, P_REF alike
+     - -20.6
+     - -77.7 to +27.6
+     - 29.4
+     - 0
+
+The capacitors cut the spread as they grow, as the even division predicts, but 150 fF still leaves
+one sample at -103.1 uV. Attempt (3) meets the row on the schematic, but it is not drawn: a unit of
+0.84/3.0 um makes each inner well 28.0 um^2 with a 27.3 um perimeter, against 11.1 um^2 and
+16.7 um, from the layout script with those sizes, so the chains' leakage when hot, and with it the
+drop at the quarter setting that already misses its budget (``budget_vleak_quarter_hot``), would
+roughly double. The capacitors and larger units are therefore left for the core of the hot-end
+mode, which sets the leakage budget anew, and the row stays in ``signoff/pending`` with the drawn
+core's figure. A capacitor stack of 150 fF a segment adds 16.7 fF across each C2 (194 fF), which
+would lower the gain by 0.7 dB and fc by 8%, so C2 would shrink with it.
+
+Adding the capacitors left every other device's mismatch as it was (each sample's vref is the same
+to 1 uV), so attempts (1) and (2) compare with the drawn core's schematic sample by sample; in
+sample 3 the shift stayed at -138 uV with 50 fF and fell to -65 uV with 150 fF. A run with the OTA
+replaced by an ideal one could not be compared that way: it redrew the mismatch of the other
+blocks too (sample 3's vref moved from 0.4357 to 0.4425 V). By spread alone, with 50 fF across
+each segment and the ideal OTA, the 20 samples gave -120.3 to +168.6 uV (3 outside 100 uV, ngspice
+on copies of attempt (1)'s run folders), against -138.7 to +83.2 uV with the OTA, so the OTA does
+not set the spread. That run is not counted as an attempt.
 
 Input range across the band
 ---------------------------

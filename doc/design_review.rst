@@ -296,7 +296,11 @@ Review of the built specification
        last two one-cycle windows differ by more than 10 uV. The core now has nine segments with
        cascoded followers: at 5 Hz the 20 samples at tt give -80.4 to +63.0 uV and the two PVT
        points -33.0 and -40.1 uV, all met. At 100 Hz, the worst tone at tt, 8 of the 20 samples
-       still lie outside 100 uV (unmet, in ``signoff/pending``).
+       still lie outside 100 uV (unmet, in ``signoff/pending``). Three attempts at 100 Hz on the
+       schematic: capacitors across the segments cut the spread (1 sample outside with 150 fF),
+       and with units of four times the gate area the row is met (-77.7 to +27.6 uV), but those
+       wells would about double the hot leakage drop, so the cure waits for the hot-end mode's
+       core (design note, Input range over mismatch).
      - ``swing_shift_mismatch``, ``swing_shift_mismatch_100hz`` (unmet),
        ``swing_gain_mismatch``, ``swing_*_fs_1v98`` and ``swing_*_ss_1v98``;
        ``tests/test_swing.py``

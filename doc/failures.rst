@@ -296,7 +296,11 @@ moved to -43 uV nominal and -119 to +38 uV over the samples (extracted). Fix: th
 core is now drawn with each m line short and shielded by its own g (next entry), and the model has
 as many sections as the netlist has segments. At 5 Hz the 20 samples at tt now give -80.4 to
 +63.0 uV (extracted). At 100 Hz they still give -218.6 to +241.7 uV, since the chain is then an RC
-line and the first segments carry most of out's swing; this stays open in ``signoff/pending``.
+line and the first segments carry most of out's swing. On the schematic a MIM capacitor across
+each segment, which makes the swing divide evenly at 100 Hz, cut the spread from -200.2 to +151.1 uV
+to -103.1 to +60.7 uV with 150 fF, and 50 fF with units of four times the gate area met the row
+(-77.7 to +27.6 uV); the larger units' wells would about double the hot leakage drop, so both wait
+for the hot-end mode's core, and the row stays open in ``signoff/pending``.
 
 The shift grew with the tone on the drawn core
 ----------------------------------------------

@@ -90,7 +90,11 @@ fs_hot with 3.24 against the 3.2 needed. The input-range rows are met at every c
 10 Hz, over 20 mismatch samples at tt at 5 Hz, and at tt and the cold corners at every tone. When
 hot the shift grows with the tone's frequency (-187 uV at 30 Hz and -540 uV at 100 Hz at fs_hot),
 and at 100 Hz the mismatch samples at tt spread to -219 to +242 uV; these rows are listed in
-`signoff/pending`, with the hot rows left to a follower current that tracks Ibias. The baseline
+`signoff/pending`, with the hot rows left to a follower current that tracks Ibias. On the
+schematic, a MIM capacitor across each segment and units of four times the gate area meet the
+100 Hz row over the samples (-77.7 to +27.6 uV), but those wells would about double the hot
+leakage drop, so that cure waits for the hot-end mode's core (design note, Input range over
+mismatch). The baseline
 step from the full to the quarter setting spreads from -220 to +151 uV over 20 samples at tt and
 70 C, because the nine-segment core's leakage drop at the quarter setting when hot is larger
 (0.30 to 0.36 V); it is listed in `signoff/pending` with the drop itself.
