@@ -109,11 +109,16 @@ schematic", also where the run folders hold the extracted core.
 
 .. include:: datasheet_figures.rst
 
-The input-range rows are met at every corner, with the shift of out's mean within 7% of its
-100 uV limit at tt (-93.6 uV) and ff_hot (-92.5 uV). At tt the sweep of ``make swing-sweep`` holds
-both rows up to the stated 5 mV peak, and at 6 mV the shift reaches -137 uV. The rows are judged
-at the five corners only: over 20 mismatch samples at tt the shift spreads from -173 to -11 uV,
-and 12 of the samples lie beyond -100 uV (``signoff/pending``).
+The input-range rows judge a 5 mV tone (4 mV at 1.62 V) at 5, 10, 30 and 100 Hz. At 5 and 10 Hz
+they are met at every corner: the shift of out's mean spreads from -14.6 to -34.8 uV at 5 Hz and
+from -18.6 to -46.9 uV at 10 Hz at the input. At 30 and 100 Hz they are met at tt, ss_cold and
+sf_cold (-38.3 to -50.0 uV), but when hot the shift grows with the tone's frequency: -187.4 uV at
+30 Hz and -539.7 uV at 100 Hz at fs_hot, and -152.1 uV at 100 Hz at ff_hot. Over 20 mismatch
+samples at tt the shift spreads from -80.4 to +63.0 uV at 5 Hz, within its limit, and from -218.6
+to +241.7 uV at 100 Hz, with 8 samples outside 100 uV. These misses are listed in
+``signoff/pending``. The tone's gain stays within 0.06 dB of the small-signal gain everywhere. At tt
+the sweep of ``make swing-sweep`` (5 Hz) holds both rows from 1 mV to 6 mV peak, beyond the stated
+5 mV: at 6 mV the shift is -34.5 uV and the gain error -0.13 dB.
 
 Plots
 -----
@@ -133,6 +138,11 @@ Plots
    Input-referred noise density at tt, the kit's .noise with each chain's 4kT Re(Y) added
    (``noise`` bench of the sign-off run, extracted core).
 
+.. figure:: plots/swing_band.png
+
+   Shift of out's mean, referred to the input, against the tone's frequency at tt and at the corner
+   where it is largest (``swing`` bench of the sign-off run, extracted core).
+
 .. figure:: plots/swing_amplitude.png
 
    Shift of out's mean, referred to the input, and the tone's gain error against the amplitude of a
@@ -151,7 +161,7 @@ Recovery after an offset step and after power-up
 
 A 300 mV step on one electrode drives out to a rail. It stays there until chain n brings the -
 input up to the + input, and out then returns to its operating point. Both OTA inputs are still
-0.13 to 0.28 V off at that moment and relax together with (C1 + C2) R, so they need tens of seconds.
+0.17 to 0.20 V off at that moment and relax together with (C1 + C2) R, so they need tens of seconds.
 The figures below are transistor runs of the whole IP with the extracted core (``make records``,
 60 s transients, outside CI). A time is measured from the step, or from the start of the supply
 ramp, until the signal stays within 10 mV of its operating point.
@@ -164,17 +174,17 @@ ramp, until the signal stays within 10 mV of its operating point.
      - out leaves the rail, + / -
      - both inputs back, + / -
    * - tt
-     - 3.65 / 4.03 s
-     - 2.73 / 3.06 s
-     - 31.7 / 32.7 s
+     - 3.97 / 4.37 s
+     - 2.99 / 3.32 s
+     - 34.9 / 35.8 s
    * - ss_cold
-     - 4.89 / 6.25 s
-     - 3.89 / 4.91 s
-     - 39.5 / 39.4 s
+     - 5.28 / 7.01 s
+     - 4.19 / 5.51 s
+     - 44.0 / 43.2 s
    * - fs_hot
-     - 3.19 / 3.03 s
-     - 2.29 / 2.18 s
-     - 28.5 / 28.6 s
+     - 3.80 / 3.65 s
+     - 2.77 / 2.62 s
+     - 32.6 / 32.2 s
 
 .. list-table:: Power-up, out back within 10 mV of its final value (transistors, extracted core)
    :header-rows: 1
@@ -183,24 +193,24 @@ ramp, until the signal stays within 10 mV of its operating point.
      - 1 ms supply ramp
      - 100 ms supply ramp
    * - tt
-     - 0.32 s
-     - 3.38 s
+     - 0.36 s
+     - 3.57 s
    * - ss_cold
-     - 0.20 s
-     - 2.38 s
+     - 0.26 s
+     - 2.20 s
    * - ff_hot
      - 0.88 s
-     - 2.81 s
+     - 3.68 s
    * - fs_hot
-     - 0.33 s
-     - 2.97 s
+     - 0.32 s
+     - 3.48 s
    * - sf_cold
-     - 0.38 s
-     - 3.79 s
+     - 0.42 s
+     - 4.23 s
 
-The model gives 3.25 s for the +300 mV step at tt (``make record``, one fit at 27 C), against 3.65 s
+The model gives 3.78 s for the +300 mV step at tt (``make record``, one fit at 27 C), against 3.97 s
 on transistors. In the power-up records the electrodes sit at 0.9 V from the start, and the OTA
-inputs come within 10 mV of their operating points 11 to 30 s after the ramp.
+inputs come within 10 mV of their operating points 13 to 33 s after the ramp.
 
 Supply rejection, input impedance and distortion
 ------------------------------------------------

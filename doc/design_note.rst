@@ -748,7 +748,7 @@ configuration with the extra corners and the open-electrode loop bench under ``b
 and records every command and figure line there. All runs use the extracted core. ss at 1.62 V and
 0 C is the ss_cold corner itself and is judged in CI.
 
-.. list-table:: Crossing runs (``make crossings``, extracted core; every row of the ``ac`` and ``startup`` benches met except the quarter step at ff and 70 C)
+.. list-table:: Crossing runs (``make crossings``, nine-segment extracted core; every row of the ``ac`` and ``startup`` benches met)
    :header-rows: 1
 
    * - point
@@ -758,43 +758,44 @@ and records every command and figure line there. All runs use the extracted core
      - fh (Hz)
      - t_on (ms)
    * - ff, 1.62 V, 70 C (``--corner ff_hot --at vdd=1.62``)
-     - 1.86
-     - 3.16
-     - 39.58
-     - 1720
-     - 68.3
+     - 1.65
+     - 3.27
+     - 39.50
+     - 1759
+     - 40.6
    * - ff, 1.98 V, 0 C, 20 samples (``--corner ff_hot --at temp=0 --samples 20``)
-     - 1.83 to 2.47 (2.19 nominal)
-     - 3.95 to 4.09 (4.03 nominal)
-     - 39.59 nominal
-     - 1890 nominal
+     - 1.64 to 2.25 (2.01 nominal)
+     - 3.90 to 4.07 (3.99 nominal)
+     - 39.52 nominal
+     - 1926 nominal
      - not run
    * - ss, 1.62 V, 0 C with res and cap low
-     - 1.60
-     - 4.01 (3.01 at 70 C)
-     - 39.54
-     - 1901
-     - 68.9
+     - 1.44
+     - 3.95 (3.10 at 70 C)
+     - 39.47
+     - 1934
+     - 38.8
    * - ff, 1.98 V, 70 C with res and cap high
-     - 1.52
-     - 3.19
-     - 39.61
-     - 1740
-     - 64.6
+     - 1.35
+     - 3.29
+     - 39.55
+     - 1773
+     - 28.1
 
-The quarter step misses its 3.2 at ff, 1.62 V and 70 C (3.16) and at ff_hot with res and cap high
-(3.19), as it does at ff_hot and fs_hot, and for the same cause, well leakage at 70 C; these
-project rows are listed in ``signoff/pending`` as ``tuning_steps_hot``. The half and third steps
-are met at every crossing point.
+The quarter step at ff, 1.62 V and 70 C is 3.27, against the 3.16 of the six-segment core at the
+same point and the 3.2 that the row needs, and 3.29 at ff_hot with res and cap high (3.19 before);
+the half and third steps are met at every crossing point. The quarter step is smallest at fs_hot
+(3.24, sign-off run), where the well leakage at 70 C takes most from the quarter setting.
 
-Over the 20 samples at ff, 1.98 V and 0 C, sigma(ln fc) is 0.106 and the highest fc is 2.47 Hz,
-under the 4 Hz limit. The nominal fc there (2.19 Hz) lies above ff_hot's 1.95 Hz, so the core
-still rises when cold, but far less than the first cut (3.06 Hz nominal at the same point).
+Over the 20 samples at ff, 1.98 V and 0 C, sigma(ln fc) is 0.088 and the highest fc is 2.25 Hz,
+under the 4 Hz limit. The nominal fc there (2.01 Hz) lies above ff_hot's 1.72 Hz, so the core still rises
+when cold, but far less than the first cut (3.06 Hz nominal at the same point).
 
 With the - side electrode open (1 GOhm of leakage and 20 pF of lead to vss in place of the skin
 model, ``benches/loop_open.sp``), C1 sees the lead in series and the feedback factor about doubles.
-The loop's unity-gain frequency rises from 1.60 to 3.08 kHz at tt, and the phase margin falls from
-87.0 to 80.6 deg at tt, and from 86.8 to 81.0 deg at ff_hot (2.75 kHz), well above 45 deg.
+The loop's unity-gain frequency rises from 1.61 to 3.08 kHz at tt and from 1.53 to 2.75 kHz at
+ff_hot, and the phase margin falls from 87.0 to 80.6 deg at tt and from 86.6 to 81.0 deg at
+ff_hot, well above 45 deg (``loop`` bench of the sign-off run against ``loop_open``).
 
 Decoder logic and flow
 ----------------------
@@ -963,13 +964,14 @@ Recovery on transistors
 -----------------------
 
 A 300 mV step on one electrode drives out to a rail. It stays there until chain n brings the -
-input up to the + input (2.7 s at tt, 3.9 to 4.9 s at ss_cold). Out then returns to within 10 mV
-of its operating point 0.9 to 1.3 s later (3.65 s after a +300 mV step at tt, 6.25 s after -300 mV
-at ss_cold). Both inputs are still 0.13 to 0.28 V off at that moment, and they relax together with
-(C1 + C2) R, so they take 28 to 40 s to come within 10 mV. After power-up, out settles 0.2 to 0.9 s
-after a 1 ms ramp and 2.4 to 3.8 s after a 100 ms ramp. These are 60 s transients of the whole IP
-with the extracted core, made by ``make records`` (``tools/records.py``, outside CI), and the
-datasheet gives them at each corner. The model's offset step takes 3.25 s at tt against 3.65 s.
+input up to the + input (3.0 to 3.3 s at tt, 4.2 to 5.5 s at ss_cold). Out then returns to within
+10 mV of its operating point 1.0 to 1.5 s later (3.97 s after a +300 mV step at tt, 7.01 s after
+-300 mV at ss_cold). Both inputs are still 0.17 to 0.20 V off at that moment, and they relax
+together with (C1 + C2) R, so they take 32 to 44 s to come within 10 mV. After power-up, out settles
+0.26 to 0.88 s after a 1 ms ramp and 2.2 to 4.2 s after a 100 ms ramp. These are 60 s transients of
+the whole IP with the nine-segment extracted core, made by ``make records`` (``tools/records.py``,
+outside CI), and the datasheet gives them at each corner. The model's offset step takes 3.78 s at
+tt against 3.97 s (``make record``).
 
 Input range over mismatch
 -------------------------

@@ -106,7 +106,7 @@ the drawn areas, and its channel follows Ibias and phi_t. The `model` bench fits
 each process to block runs of the extracted core, the OTA and the capacitors, and judges it at 0 and
 70 C at tt and at each other corner's own temperature, with that temperature's Ibias from the bias
 block. Its long record (`make record`, outside CI) recovers from a 300 mV electrode-offset step in
-3.25 s at tt (3.65 s on transistors). The transistors' own records of offset steps and power-up,
+3.78 s at tt (3.97 s on transistors). The transistors' own records of offset steps and power-up,
 PSRR and input impedance are made by `make records` and `make datasheet-runs` (outside CI) and are
 given in the datasheet. The decoder is in `rtl/tune_decode.sv`, with its Icarus benches in `tb/`
 and the stock OpenROAD flow in `flow/`.
@@ -123,8 +123,8 @@ thermometer outputs swapped in the RTL (336 failures in the logic bench).
 
 The rows that are not met are listed in `signoff/pending`, which CI prints.
 The crossing points off the five corners were run once outside CI (`make crossings`, recorded in
-the design note): every row of the `ac` and `startup` benches holds there except the quarter
-step at ff and 70 C (3.16 at 1.62 V, 3.19 with res and cap high), part of `tuning_steps_hot`.
+the design note): every row of the `ac` and `startup` benches holds there, with the quarter step at
+ff, 1.62 V and 70 C at 3.27 (3.16 on the six-segment core).
 
 ## Set-up
 
