@@ -284,8 +284,9 @@ Review of the built specification
    * - W3
      - Offset recovery was quoted from the model at tt only, with the wrong mechanism.
      - a datasheet figure and mechanism untrue
-     - Transistor records of both polarities at tt, ss_cold and fs_hot (3.0 to 6.25 s for out,
-       28 to 40 s for both inputs), and the datasheet gives them with the mechanism. A fast-settle
+     - Transistor records of both polarities at tt, ss_cold and fs_hot (on the nine-segment
+       core 3.65 to 7.01 s for out, 32 to 44 s for both inputs), and the datasheet gives them
+       with the mechanism. A fast-settle
        mode is the product fix and is not built.
      - ``make records`` (outside CI), design note, Recovery on transistors
    * - W4
@@ -307,8 +308,8 @@ Review of the built specification
    * - W5
      - Nothing said how long out needs after power-up.
      - a missing datasheet figure
-     - Power-up records with 1 ms and 100 ms ramps at every corner (out within 10 mV after 0.2 to
-       0.9 s and 2.4 to 3.8 s), given in the datasheet.
+     - Power-up records with 1 ms and 100 ms ramps at every corner (on the nine-segment core out
+       within 10 mV after 0.26 to 0.88 s and 2.2 to 4.2 s), given in the datasheet.
      - ``make records`` (outside CI)
    * - W6
      - With the chains' well leakage tripled the quarter setting fails at fs_hot and the tuning
@@ -325,7 +326,8 @@ Review of the built specification
    * - W8
      - Distortion at the rated input was near 1% and unmeasured.
      - margin, a datasheet figure missing
-     - The ``thd`` bench (harmonics 2 to 10): 0.37 to 0.91% at 10 Hz and 0.09 to 0.23% at 100 Hz.
+     - The ``thd`` bench (harmonics 2 to 10): on the nine-segment core 0.32 to 0.88% at 10 Hz
+       and 0.15 to 0.42% at 100 Hz.
      - ``thd_10hz`` and ``thd_100hz`` rows; ``tests/test_thd.py``
 
 Review of the review repairs

@@ -148,10 +148,13 @@ the swing bench from 1 to 6 mV at tt, and `make datasheet` the datasheet's table
 the last sign-off run (`doc/datasheet_figures.rst` and `doc/plots/`). CI runs `.ci/run`, which does
 the same as `make setup` and `make check` with an empty HOME.
 
-A whole `.ci/run` on a fresh clone took 806 s (13.4 minutes) of wall time on 8 cores, with an empty
-HOME: 7 s for `signoff run signoff/pr_core.toml` (SIGNOFF PASS) and 782 s for
-`signoff run signoff/turtau.toml`, of which 603 s were the spec rows and 178 s the three planted
-faults. It printed SIGNOFF OPEN, because the input-range shift over mismatch is unmet and listed in
-`signoff/pending`; every other row was met and every fault caught. The model bench takes about 2 minutes a
+A whole `.ci/run` on a fresh clone took 1495 s (24.9 minutes) of wall time on 8 cores, with an
+empty HOME: 19 s for the tests, under 10 s for `signoff run signoff/pr_core.toml` (SIGNOFF PASS)
+and the rest for `signoff run signoff/turtau.toml`, of which 1225 s were the spec rows and 239 s
+the three planted faults. That is within the specification's aim of 30 minutes, but over the 20 minutes
+that turtau architecture (Benches) plans for the stages beyond the specification; most of the
+growth since the six-segment core (806 s) is the swing bench, now 68 transients for the four tones
+at the five corners, over the 20 samples at 5 and at 100 Hz and at the two PVT points. It printed
+SIGNOFF OPEN: every row that failed is listed in `signoff/pending`, and every fault was caught. The model bench takes about 2 minutes a
 corner, most of it in the operating points that each AC run repeats. Every bench but `noise` uses ngspice's KLU solver, which cut one
 operating point at ss_cold from about 6 minutes to 10 s.
