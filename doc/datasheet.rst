@@ -109,16 +109,17 @@ schematic", also where the run folders hold the extracted core.
 
 .. include:: datasheet_figures.rst
 
-The input-range rows judge a 5 mV tone (4 mV at 1.62 V) at 5, 10, 30 and 100 Hz. At 5 and 10 Hz
-they are met at every corner: the shift of out's mean spreads from -14.6 to -34.8 uV at 5 Hz and
-from -18.6 to -46.9 uV at 10 Hz at the input. At 30 and 100 Hz they are met at tt, ss_cold and
-sf_cold (-38.3 to -50.0 uV), but when hot the shift grows with the tone's frequency: -187.4 uV at
-30 Hz and -539.7 uV at 100 Hz at fs_hot, and -152.1 uV at 100 Hz at ff_hot. Over 20 mismatch
-samples at tt the shift spreads from -80.4 to +63.0 uV at 5 Hz, within its limit, and from -218.6
-to +241.7 uV at 100 Hz, with 8 samples outside 100 uV. These misses are listed in
-``signoff/pending``. The tone's gain stays within 0.06 dB of the small-signal gain everywhere. At tt
-the sweep of ``make swing-sweep`` (5 Hz) holds both rows from 1 mV to 6 mV peak, beyond the stated
-5 mV: at 6 mV the shift is -34.5 uV and the gain error -0.13 dB.
+The input-range rows judge a 5 mV tone (4 mV at 1.62 V) at 5, 10, 30 and 100 Hz. At 5 and 10 Hz they
+are met at every corner: the shift of out's mean spreads from -14.6 to -34.8 uV at 5 Hz and from
+-18.6 to -46.9 uV at 10 Hz at the input. At 30 and 100 Hz they are met at tt, ss_cold and sf_cold
+(-38.3 to -50.0 uV), and at 30 Hz at ff_hot (-63.2 uV), but when hot the shift grows with the tone's
+frequency: -187.4 uV at 30 Hz and -539.7 uV at 100 Hz at fs_hot, and -152.1 uV at 100 Hz at ff_hot.
+Over 20 mismatch samples at tt the shift spreads from -80.4 to +63.0 uV at 5 Hz, within its limit,
+and from -218.6 to +241.7 uV at 100 Hz, with 8 samples outside 100 uV. These misses are listed in
+``signoff/pending``. The tone's gain stays within 0.07 dB of the small-signal gain everywhere
+(-0.062 dB at tt, 30 Hz, the worst). At tt the sweep of ``make swing-sweep`` (5 Hz) holds both rows
+from 1 mV to 6 mV peak, beyond the stated 5 mV: at 6 mV the shift is -34.5 uV and the gain error
+-0.13 dB.
 
 Plots
 -----
