@@ -9,6 +9,9 @@ turtau swing: the stated input range's tone at 5 to 100 Hz, full setting, mean a
 * the tone's frequency; the rows set 10, 30 and 100 Hz through their at points
 .param frequency = 5
 .csparam tone = {frequency}
+* time steps a period of the tone, raised only to check the step's convergence
+.param steps = 100
+.csparam steps_per_period = {steps}
 
 vdd vdd 0 dc {vdd}
 vsigp sp 0 dc 0.9 ac 0.5 sin(0.9 {amplitude / 2} {frequency})
@@ -44,8 +47,9 @@ wrdata ac_full.txt gain
 * 1.2 s from the operating point, six windows, because out's mean settles with the high-pass
 * corner whatever the tone (five left ss_cold at 1.98 V 3.8 uV from settled at 5 Hz). The post
 * compares the last window with the one before. The step is 1 ms or a 100th of a period, whichever
-* is shorter: at 100 Hz a 200th of a period moved the shift by 2 uV and took 1.6 times as long.
-let step = 1 / (100 * tone)
+* is shorter, for the run time. It has not converged: at tt and 100 Hz a 500th of a period reads the
+* shift 5.8 uV larger (-49.4 against -43.6 uV), and that one run took 13 minutes.
+let step = 1 / (steps_per_period * tone)
 if step > 1m
   let step = 1m
 end

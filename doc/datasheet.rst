@@ -121,6 +121,12 @@ and from -218.6 to +241.7 uV at 100 Hz, with 8 samples outside 100 uV. These mis
 from 1 mV to 6 mV peak, beyond the stated 5 mV: at 6 mV the shift is -34.5 uV and the gain error
 -0.13 dB.
 
+These transients step at a hundredth of the tone's period (1 ms at most), and that step has not
+converged. At tt and 100 Hz a step five times finer (20 us) gives a shift of -49.4 uV against the
+table's -43.6 uV, and the same gain error (-0.038 dB), from ``signoff sim signoff/turtau.toml swing
+--corner tt --samples 0 --at frequency=100 --at steps=500`` (extracted core). The other tones and
+corners have not been run with the finer step, and their shifts may likewise read about 13% small.
+
 Plots
 -----
 
@@ -187,7 +193,7 @@ ramp, until the signal stays within 10 mV of its operating point.
      - 2.77 / 2.62 s
      - 32.6 / 32.2 s
 
-.. list-table:: Power-up, out back within 10 mV of its final value (transistors, extracted core)
+.. list-table:: Power-up from a discharged start, out back within 10 mV of its final value (transistors, extracted core)
    :header-rows: 1
 
    * - corner
@@ -209,9 +215,16 @@ ramp, until the signal stays within 10 mV of its operating point.
      - 0.42 s
      - 4.23 s
 
+The power-up records start with every capacitor discharged, the electrodes at 0.9 V and vcm at
+0.58 vdd applied as the supply ramp starts, the full setting and the bench's 250 nA sink at ib.
+From that start the OTA inputs come within 10 mV of their operating points 13 to 33 s after the
+ramp. If the electrodes already sit at their level before the supply comes up, or vcm is applied
+before vdd, C1 starts charged, and C1 and C2 must first charge through the chains, which pass only
+picoamperes. Out then takes seconds longer, and such a start does not meet the figures above. This
+follows from the charge alone, since that start has not been recorded.
+
 The model gives 3.78 s for the +300 mV step at tt (``make record``, one fit at 27 C), against 3.97 s
-on transistors. In the power-up records the electrodes sit at 0.9 V from the start, and the OTA
-inputs come within 10 mV of their operating points 13 to 33 s after the ramp.
+on transistors.
 
 Supply rejection, input impedance and distortion
 ------------------------------------------------

@@ -967,8 +967,12 @@ A 300 mV step on one electrode drives out to a rail. It stays there until chain 
 input up to the + input (3.0 to 3.3 s at tt, 4.2 to 5.5 s at ss_cold). Out then returns to within
 10 mV of its operating point 1.0 to 1.5 s later (3.97 s after a +300 mV step at tt, 7.01 s after
 -300 mV at ss_cold). Both inputs are still 0.17 to 0.20 V off at that moment, and they relax
-together with (C1 + C2) R, so they take 32 to 44 s to come within 10 mV. After power-up, out settles
-0.26 to 0.88 s after a 1 ms ramp and 2.2 to 4.2 s after a 100 ms ramp. These are 60 s transients of
+together with (C1 + C2) R, so they take 32 to 44 s to come within 10 mV. After power-up from a
+discharged start (every capacitor at 0 V, the electrodes and vcm applied as the supply ramp starts,
+full setting), out settles 0.26 to 0.88 s after a 1 ms ramp and 2.2 to 4.2 s after a 100 ms ramp.
+With the electrodes or vcm at their levels before vdd comes up, C1 is charged at the start and C1
+and C2 must charge through the chains, so out takes seconds longer. That start is not recorded.
+These are 60 s transients of
 the whole IP with the nine-segment extracted core, made by ``make records`` (``tools/records.py``,
 outside CI), and the datasheet gives them at each corner. The model's offset step takes 3.78 s at
 tt against 3.97 s (``make record``).

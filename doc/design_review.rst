@@ -308,8 +308,10 @@ Review of the built specification
    * - W5
      - Nothing said how long out needs after power-up.
      - a missing datasheet figure
-     - Power-up records with 1 ms and 100 ms ramps at every corner (on the nine-segment core out
-       within 10 mV after 0.26 to 0.88 s and 2.2 to 4.2 s), given in the datasheet.
+     - Power-up records with 1 ms and 100 ms ramps at every corner from a discharged start, the
+       electrodes and vcm applied as the ramp starts (on the nine-segment core out within 10 mV
+       after 0.26 to 0.88 s and 2.2 to 4.2 s), given in the datasheet. A start with the
+       electrodes or vcm applied before vdd takes seconds longer and is not recorded.
      - ``make records`` (outside CI)
    * - W6
      - With the chains' well leakage tripled the quarter setting fails at fs_hot and the tuning
@@ -380,3 +382,10 @@ Review of the review repairs
        ff_hot and 0.181 pA at fs_hot (3.6 and 4.2% of a quarter of the source's current), so
        the budget is met and its row left ``signoff/pending``.
      - ``ibias_leak`` at ff_hot and fs_hot (``make datasheet-runs``); ``tests/test_records.py``
+   * - X4
+     - The power-up figures named no start, the start-up row's description was wrong, and the
+       swing figures' step had not converged (-49.4 against -43.6 uV at tt, 100 Hz).
+     - a document that misleads
+     - The documents name the discharged start and the step's effect, and the table takes the
+       locked description.
+     - ``swing`` at tt with ``--at steps=500`` (outside CI)
