@@ -220,8 +220,8 @@ The power-up records start with every capacitor discharged, the electrodes at 0.
 From that start the OTA inputs come within 10 mV of their operating points 13 to 33 s after the
 ramp. If the electrodes already sit at their level before the supply comes up, or vcm is applied
 before vdd, C1 starts charged, and C1 and C2 must first charge through the chains, which pass only
-picoamperes. Out then takes seconds longer, and such a start does not meet the figures above. This
-follows from the charge alone, since that start has not been recorded.
+picoamperes, so out can take seconds longer and the figures above do not apply. That start has not
+been recorded, and this estimate follows from the charge alone.
 
 The model gives 3.78 s for the +300 mV step at tt (``make record``, one fit at 27 C), against 3.97 s
 on transistors.

@@ -971,7 +971,8 @@ together with (C1 + C2) R, so they take 32 to 44 s to come within 10 mV. After p
 discharged start (every capacitor at 0 V, the electrodes and vcm applied as the supply ramp starts,
 full setting), out settles 0.26 to 0.88 s after a 1 ms ramp and 2.2 to 4.2 s after a 100 ms ramp.
 With the electrodes or vcm at their levels before vdd comes up, C1 is charged at the start and C1
-and C2 must charge through the chains, so out takes seconds longer. That start is not recorded.
+and C2 must charge through the chains, so out can take seconds longer (an estimate from the charge,
+since that start is not recorded).
 These are 60 s transients of
 the whole IP with the nine-segment extracted core, made by ``make records`` (``tools/records.py``,
 outside CI), and the datasheet gives them at each corner. The model's offset step takes 3.78 s at

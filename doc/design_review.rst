@@ -311,7 +311,8 @@ Review of the built specification
      - Power-up records with 1 ms and 100 ms ramps at every corner from a discharged start, the
        electrodes and vcm applied as the ramp starts (on the nine-segment core out within 10 mV
        after 0.26 to 0.88 s and 2.2 to 4.2 s), given in the datasheet. A start with the
-       electrodes or vcm applied before vdd takes seconds longer and is not recorded.
+       electrodes or vcm applied before vdd is not recorded, and the datasheet says that these
+       figures do not apply to it.
      - ``make records`` (outside CI)
    * - W6
      - With the chains' well leakage tripled the quarter setting fails at fs_hot and the tuning
@@ -388,4 +389,5 @@ Review of the review repairs
      - a document that misleads
      - The documents name the discharged start and the step's effect, and the table takes the
        locked description.
-     - ``swing`` at tt with ``--at steps=500`` (outside CI)
+     - ``swing`` at tt with ``--at steps=500`` (outside CI); the lock check and
+       ``make datasheet``, which refuses a table whose descriptions differ from the limits file

@@ -79,8 +79,9 @@ runs of the same netlist and judged at temperatures that the fit never saw. `doc
 | flow: route violations, slack at slow and fast corners (5% derate) | 0, at least 0 ns | 0, 1.016 ns, 0.373 ns | no corner |
 
 The input-range transients step at a hundredth of the tone's period, which has not converged: at tt
-and 100 Hz a step five times finer reads the shift at -49.4 uV against -43.6 uV (datasheet, Figures
-of every row).
+and 100 Hz a step five times finer reads the shift at -49.4 uV against -43.6 uV (`signoff sim
+signoff/turtau.toml swing --corner tt --samples 0 --at frequency=100 --at steps=500`, extracted
+core). The other tones and corners have not been rerun with it.
 
 The drawn core passes `signoff run signoff/pr_core.toml` (SIGNOFF PASS): Magic and KLayout DRC
 with no error, LVS matched, capacitance-only extraction (4660 um^2), and one chain's resistance at
